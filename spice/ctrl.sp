@@ -1,117 +1,211 @@
-* ctrl: victrip's controller. Low-phase input latches, clock gating by CE, the phase
-* generator with the orderings of the architecture (Interface and cycle), the replica's copies
-* of the phase drivers, output latches and Q buffers. Kit gates for the logic, hand-drawn
-* minimum latches (dlat, outlatch) for leakage.
-*
-* Orderings held here:
-*  - A, WE, D and CE are latched while CLK is low, so the decode settles during precharge;
-*    the wordline enables ENR/ENW rise only from CLK rise (design review, R1).
-*  - PRE falls at CLK rise through three gates, RWL rises through five; the gap is printed by
-*    read_access as pre_to_rwl_ps (R2).
-*  - The output latch enable is CLK and the latched read flag; PRE rises only after CLK_D,
-*    CLK delayed by a kit delay gate, has fallen, after the latch enable (R3).
-*  - The replica's PRER, PREBR, SAENR and RWLR are made by copies of these gates on the same
-*    CLK edges; the calibration logic only enables them (R4).
+* ------------------------------------------------------------------------------------------
+* ctrl.sp    victrip controller: latches, phases, output latches
+* ------------------------------------------------------------------------------------------
+* Hand-drawn gates sized for standby (CLK low, CE low): each device that is off there is a
+* PMOS at L = 0.2 um (4.5x less leakage than 0.13 um at ff 1.32 V 70 C) or a short, narrow
+* or stacked NMOS. Kit cells stay only where they set PRE's fall, the edge that calibration
+* and the replica copy.
 .include dlat.sp
 .include outlatch.sp
 
+* ==========================================================================================
+* ctrl_phase    phase generator and the replica's copies of its drivers
+* ==========================================================================================
+* cal_margin instantiates it alone; keep its ports.
 .subckt ctrl_phase CLK CE WE READY PRE_R EVAL_R GA GAB GD GDB PRE PREB SAEN ENR ENW WEN
 + LE LEB PRER PREBR SAENR RWLR VDD VSS
-* ctrl's phase generator and the replica's copies of its drivers; the cal_margin bench uses
-* it on its own, with the very gates that time a read in the macro.
 
-* ---- clock
-XCB clkb CLK VDD VSS sg13g2_inv_2               $ CLKB: gates of the input latches
-XCK clkp clkb VDD VSS sg13g2_inv_2              $ CLK again, for the latches' complementary gates
-XCD clkd CLK VDD VSS sg13g2_dlygate4sd1_1       $ CLK_D: holds PRE off until the output latch has closed (R3)
-XPN pn CLK clkd VDD VSS sg13g2_nor2_1           $ PN = 1 only while CLK and CLK_D are both low
+* ---- clock (standby: CLK 0, clkb 1, clkp 0)
+XMCBP  clkb   CLK    VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.13u   $ CLKB: latch gates
+XMCBN  clkb   CLK    VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMCKP  clkp   clkb   VDD    VDD  sg13_lv_pmos  w=0.4u   l=0.2u    $ CLK again, complementary gates
+XMCKN  clkp   clkb   VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
 
-* ---- CE, gated by READY: no access reaches the array before calibration is done
-XCEI cein CE READY VDD VSS sg13g2_and2_1
-XLCE cein clkb clkp ce_l VDD VSS dlat           $ CE's own latch, always open in the low phase
-* address and WE latches open only while CE is high; data latches only while WE is high too (R8)
-XGAB GAB clkb cein VDD VSS sg13g2_nand2_1
-XGA GA GAB VDD VSS sg13g2_inv_1
-XGDB GDB GA WE VDD VSS sg13g2_nand2_1
-XGD GD GDB VDD VSS sg13g2_inv_2                 $ 16 data latches
-XLWE WE GA GAB we_l VDD VSS dlat
+* ---- CLK_D: two inverters hold PRE's rise until the output latch has closed
+XMD1P  clkdb  CLK    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMD1N  clkdb  CLK    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMD2P  clkd   clkdb  VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u
+XMD2N  clkd   clkdb  VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XPN    pn     CLK    clkd   VDD  VSS  sg13g2_nor2_1           $ PN = 1 while CLK and CLK_D are low
 
-* ---- read and write flags from the latched CE and WE
-XRD rd we_l ce_l VDD VSS sg13g2_nor2b_1          $ rd = CE_l and not WE_l
-XWR wr ce_l we_l VDD VSS sg13g2_and2_1           $ wr = CE_l and WE_l
-XWEN WEN wr VDD VSS sg13g2_buf_4                 $ 16 write drivers: both bit lines high outside a write
+* ---- CE and READY: no access reaches the array before calibration is done
+XMCE1  ceinb  CE     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMCE2  ceinb  READY  VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMCE3  ceinb  CE     nce    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMCE4  nce    READY  VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMCE5  cein   ceinb  VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u
+XMCE6  cein   ceinb  VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XLCE   cein   clkb   clkp   ce_l VDD  VSS  dlat               $ CE's own latch, open in the low phase
+
+* ---- address and WE latch gates (open while CE); data latch gates (also WE)
+XMGA1  GAB    clkb   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMGA2  GAB    cein   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMGA3  GAB    clkb   nga    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
+XMGA4  nga    cein   VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
+XMGA5  GA     GAB    VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.2u    $ 5 latch gates
+XMGA6  GA     GAB    VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMGD1  GDB    GA     VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.13u   $ 16 latches' PMOS gates
+XMGD2  GDB    WE     VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.13u
+XMGD3  GDB    GA     ngd    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
+XMGD4  ngd    WE     VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
+XMGD5  GD     GDB    VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.2u    $ 16 latches' NMOS gates
+XMGD6  GD     GDB    VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
+XLWE   WE     GA     GAB    we_l VDD  VSS  dlat
+
+* ---- read and write flags (rd = CE_l and not WE_l, wr = CE_l and WE_l)
+XMRD1  celb   ce_l   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMRD2  celb   ce_l   VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMRD3  nrd    we_l   VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.13u   $ NOR: series PMOS, off stacked at rest
+XMRD4  rd     celb   nrd    VDD  sg13_lv_pmos  w=0.6u   l=0.13u
+XMRD5  rd     we_l   VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMRD6  rd     celb   VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMWR1  wrb    ce_l   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMWR2  wrb    we_l   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMWR3  wrb    ce_l   nwr    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMWR4  nwr    we_l   VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMWEP  WEN    wrb    VDD    VDD  sg13_lv_pmos  w=1.5u   l=0.2u    $ 16 write drivers, a whole phase to rise
+XMWEN  WEN    wrb    VSS    VSS  sg13_lv_nmos  w=0.8u   l=0.13u
 
 * ---- wordline enables: rise only from CLK rise
-XENRB enrb CLK rd VDD VSS sg13g2_nand2_2
-XENR ENR enrb VDD VSS sg13g2_inv_4               $ 16 wl_driver EN inputs plus wire
-XENWB enwb CLK wr VDD VSS sg13g2_nand2_2
-XENW ENW enwb VDD VSS sg13g2_inv_4
+XMER1  enrb   CLK    VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
+XMER2  enrb   rd     VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
+XMER3  enrb   CLK    ner    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
+XMER4  ner    rd     VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
+XMERP  ENR    enrb   VDD    VDD  sg13_lv_pmos  w=3.0u   l=0.2u    $ 16 wl_driver EN inputs plus wire
+XMERN  ENR    enrb   VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
+XMEW1  enwb   CLK    VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
+XMEW2  enwb   wrb_n  VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
+XMEW3  enwb   CLK    new    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
+XMEW4  new    wrb_n  VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
+XMEWP  ENW    enwb   VDD    VDD  sg13_lv_pmos  w=3.0u   l=0.2u
+XMEWN  ENW    enwb   VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
+XMWI1  wrb_n  wrb    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u    $ wr for the ENW gate
+XMWI2  wrb_n  wrb    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
 
-* ---- precharge and sense enable
-XPX px pn ce_l VDD VSS sg13g2_nand2_2            $ PX = 0 while precharging
-XPRE PRE px VDD VSS sg13g2_inv_8                 $ 16 sense amplifiers' PRE devices plus wire
-XPREB PREB px VDD VSS sg13g2_buf_8               $ complement, one stage later
-XSAEN SAEN ce_l VDD VSS sg13g2_buf_4             $ high through the access cycle, low when idle
+* ---- precharge: PX and the PRE pull-down are the first cut's, so PRE's fall is unchanged
+XPX    px     pn     ce_l   VDD  VSS  sg13g2_nand2_2         $ PX = 0 while precharging
+XMPRP  PRE    px     VDD    VDD  sg13_lv_pmos  w=4u     l=0.2u    ng=4   $ rise: 16 amplifiers in about 0.2 ns at ss
+XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=5.92u  l=0.13u   ng=8   $ the kit inv_8's pull-down
+XMPB1  preb1  px     VDD    VDD  sg13_lv_pmos  w=1u     l=0.2u
+XMPB2  preb1  px     VSS    VSS  sg13_lv_nmos  w=2.22u  l=0.13u   ng=3   $ the kit buf_8's first pull-down
+XMPB3  PREB   preb1  VDD    VDD  sg13_lv_pmos  w=8.96u  l=0.13u   ng=8   $ PREB's rise as the kit buf_8's
+XMPB4  PREB   preb1  VSS    VSS  sg13_lv_nmos  w=1.5u   l=0.13u   ng=2   $ off at rest: fall starts a precharge
 
-* ---- output latch enable: CLK and the latched read flag (R3)
-XLEN len CLK rd VDD VSS sg13g2_nand2_2           $ LEN = 0 while the output latches are open
-XLE LE len VDD VSS sg13g2_inv_4                  $ 16 latches' LE gates
-XLEBB lebb len VDD VSS sg13g2_inv_1
-XLEBD LEB lebb VDD VSS sg13g2_inv_4              $ LEB, in step with LE
+* ---- sense enable: high through the access cycle, low when idle
+XMSE1  saenb  ce_l   VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.13u
+XMSE2  saenb  ce_l   VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMSE3  SAEN   saenb  VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.2u    $ 16 foot gates
+XMSE4  SAEN   saenb  VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 
-* ---- the replica's copies of the phase drivers (R4): PRE_R is latched in the low phase like
-* CE, so the replica precharges in the low phase before an edge and its precharge falls on that
-* edge through the same NOR and NAND as PRE; its wordline rises on that edge through a
-* wl_driver and stays up through the evaluation cycle while EVAL_R is high.
-XLPR PRE_R clkb clkp prer_l VDD VSS dlat
-XPXR pxr pn prer_l VDD VSS sg13g2_nand2_2
-XPRER PRER pxr VDD VSS sg13g2_inv_1              $ one amplifier: 1/16 of PRE's load, 1/8 of its driver
-XPREBR PREBR pxr VDD VSS sg13g2_buf_1
-XSAER SAENR prer_l EVAL_R VDD VSS sg13g2_or2_1   $ from the precharge phase through the evaluation
-XRWI rwin prer_l EVAL_R VDD VSS sg13g2_or2_1
-XRWE rwen CLK EVAL_R VDD VSS sg13g2_or2_2
-XRWL rwin rwen RWLR VDD VSS wl_driver            $ the data columns' wordline driver, same cell
+* ---- output latch enable: opens once the amplifier has resolved, closes at CLK fall
+* LE = not enrb and not late: enrb falls at CLK rise of a read, late falls t_open later
+* through four skewed stages (slow edge: PMOS 0.15/1u or a stack of four 0.2/0.13u NMOS,
+* each into a MOS load), and both rise again at CLK fall, fast. t_open is sized for the
+* amplifier's resolve at ss 0 C (Q then shows no precharged 1 on a read of 0).
+XMT1P  t1     enrb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=1u      $ slow rise
+XMT1N  t1     enrb   VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XCT1   VSS    t1     VSS    VSS  sg13_lv_nmos  w=1u     l=1u      $ load
+XMT2P  t2     t1     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMT2A  t2     t1     n2a    VSS  sg13_lv_nmos  w=0.2u   l=0.13u   $ slow fall: stacked pull-down
+XMT2B  n2a    t1     n2b    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMT2C  n2b    t1     n2c    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMT2D  n2c    t1     VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XCT2   VSS    t2     VSS    VSS  sg13_lv_nmos  w=1u     l=1u      $ load
+XMT3P  t3     t2     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1u      $ slow rise
+XMT3N  t3     t2     VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XCT3   VSS    t3     VSS    VSS  sg13_lv_nmos  w=1u     l=1u      $ load
+XMT4P  late   t3     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMT4A  late   t3     n4a    VSS  sg13_lv_nmos  w=0.2u   l=0.13u   $ slow fall: stacked pull-down
+XMT4B  n4a    t3     n4b    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMT4C  n4b    t3     n4c    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMT4D  n4c    t3     VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMLE1  nle    enrb   VDD    VDD  sg13_lv_pmos  w=1.2u   l=0.13u   $ NOR: series PMOS, off stacked at rest
+XMLE2  LE     late   nle    VDD  sg13_lv_pmos  w=1.2u   l=0.13u
+XMLE3  LE     enrb   VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u   $ closes the latches at CLK fall
+XMLE4  LE     late   VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
+XMLBP  LEB    LE     VDD    VDD  sg13_lv_pmos  w=1.2u   l=0.13u   $ 16 latches' PMOS gates
+XMLBN  LEB    LE     VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
+
+* ---- the replica's copies of the phase drivers
+* PRE_R is latched in the low phase like CE, so the replica precharges in the low phase
+* before an edge and its precharge falls on that edge through the same NOR and NAND as PRE;
+* its wordline rises on that edge through a wl_driver and stays up while EVAL_R is high.
+XLPR   PRE_R  clkb   clkp   prer_l VDD VSS dlat
+XPXR   pxr    pn     prer_l VDD  VSS  sg13g2_nand2_2
+XPRER  PRER   pxr    VDD    VSS  sg13g2_inv_1              $ one amplifier: 1/16 of PRE's load
+XPREBR PREBR  pxr    VDD    VSS  sg13g2_buf_1
+XMRS1  nrs    prer_l VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.13u   $ NOR: series PMOS
+XMRS2  rsb    EVAL_R nrs    VDD  sg13_lv_pmos  w=0.6u   l=0.13u
+XMRS3  rsb    prer_l VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMRS4  rsb    EVAL_R VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMRS5  SAENR  rsb    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u    $ from the precharge through the evaluation
+XMRS6  SAENR  rsb    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMRS7  rwin   rsb    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u
+XMRS8  rwin   rsb    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+XMRE1  nre    CLK    VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u   $ NOR: series PMOS
+XMRE2  rweb   EVAL_R nre    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
+XMRE3  rweb   CLK    VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u
+XMRE4  rweb   EVAL_R VSS    VSS  sg13_lv_nmos  w=0.5u   l=0.13u
+XMRE5  rwen   rweb   VDD    VDD  sg13_lv_pmos  w=0.75u  l=0.2u    $ one wl_driver: 1/4 of ENR's driver
+XMRE6  rwen   rweb   VSS    VSS  sg13_lv_nmos  w=0.25u  l=0.13u
+XRWL   rwin   rwen   RWLR   VDD  VSS  wl_driver                $ the data columns' wordline driver
 .ends ctrl_phase
 
-.subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAO0 SAO1 SAO2 SAO3 SAO4 SAO5 SAO6 SAO7 SAO8 SAO9 SAO10 SAO11 SAO12 SAO13 SAO14 SAO15 READY PRE_R EVAL_R
-+ PRE PREB SAEN ENR ENW WEN AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ PRER PREBR SAENR RWLR VDD VSS
-XPH CLK CE WE READY PRE_R EVAL_R ga gab gd gdb PRE PREB SAEN ENR ENW WEN le leb
-+ PRER PREBR SAENR RWLR VDD VSS ctrl_phase
-XLA0 A0 ga gab AQ0 VDD VSS dlat
-XLA1 A1 ga gab AQ1 VDD VSS dlat
-XLA2 A2 ga gab AQ2 VDD VSS dlat
-XLA3 A3 ga gab AQ3 VDD VSS dlat
-XLD0 D0 gd gdb DQ0 VDD VSS dlat
-XLD1 D1 gd gdb DQ1 VDD VSS dlat
-XLD2 D2 gd gdb DQ2 VDD VSS dlat
-XLD3 D3 gd gdb DQ3 VDD VSS dlat
-XLD4 D4 gd gdb DQ4 VDD VSS dlat
-XLD5 D5 gd gdb DQ5 VDD VSS dlat
-XLD6 D6 gd gdb DQ6 VDD VSS dlat
-XLD7 D7 gd gdb DQ7 VDD VSS dlat
-XLD8 D8 gd gdb DQ8 VDD VSS dlat
-XLD9 D9 gd gdb DQ9 VDD VSS dlat
-XLD10 D10 gd gdb DQ10 VDD VSS dlat
-XLD11 D11 gd gdb DQ11 VDD VSS dlat
-XLD12 D12 gd gdb DQ12 VDD VSS dlat
-XLD13 D13 gd gdb DQ13 VDD VSS dlat
-XLD14 D14 gd gdb DQ14 VDD VSS dlat
-XLD15 D15 gd gdb DQ15 VDD VSS dlat
-XQ0 SAO0 le leb Q0 VDD VSS outlatch
-XQ1 SAO1 le leb Q1 VDD VSS outlatch
-XQ2 SAO2 le leb Q2 VDD VSS outlatch
-XQ3 SAO3 le leb Q3 VDD VSS outlatch
-XQ4 SAO4 le leb Q4 VDD VSS outlatch
-XQ5 SAO5 le leb Q5 VDD VSS outlatch
-XQ6 SAO6 le leb Q6 VDD VSS outlatch
-XQ7 SAO7 le leb Q7 VDD VSS outlatch
-XQ8 SAO8 le leb Q8 VDD VSS outlatch
-XQ9 SAO9 le leb Q9 VDD VSS outlatch
-XQ10 SAO10 le leb Q10 VDD VSS outlatch
-XQ11 SAO11 le leb Q11 VDD VSS outlatch
-XQ12 SAO12 le leb Q12 VDD VSS outlatch
-XQ13 SAO13 le leb Q13 VDD VSS outlatch
-XQ14 SAO14 le leb Q14 VDD VSS outlatch
-XQ15 SAO15 le leb Q15 VDD VSS outlatch
+* ==========================================================================================
+* ctrl    phases, input latches, output latches, sleep
+* ==========================================================================================
+.subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ SAO0 SAO1 SAO2 SAO3 SAO4 SAO5 SAO6 SAO7 SAO8 SAO9 SAO10 SAO11 SAO12 SAO13 SAO14 SAO15 READY PRE_R EVAL_R
++ PRE PREB SAEN ENR ENW WEN AQ0 AQ1 AQ2 AQ3
++ DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ PRER PREBR SAENR RWLR SLEEP VDD VSS
+XPH    CLK CE WE READY PRE_R EVAL_R ga gab gd gdb PRE PREB SAEN ENR ENW WEN le leb
++      PRER PREBR SAENR RWLR VDD VSS ctrl_phase
+
+* ---- sleep: the write drivers' header is off while SAEN is low (idle, standby)
+XMSLP  SLEEP  SAEN   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u
+XMSLN  SLEEP  SAEN   VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+
+* ---- address latches
+XLA0   A0    ga  gab  AQ0   VDD VSS dlat
+XLA1   A1    ga  gab  AQ1   VDD VSS dlat
+XLA2   A2    ga  gab  AQ2   VDD VSS dlat
+XLA3   A3    ga  gab  AQ3   VDD VSS dlat
+
+* ---- data latches
+XLD0   D0    gd  gdb  DQ0   VDD VSS dlat
+XLD1   D1    gd  gdb  DQ1   VDD VSS dlat
+XLD2   D2    gd  gdb  DQ2   VDD VSS dlat
+XLD3   D3    gd  gdb  DQ3   VDD VSS dlat
+XLD4   D4    gd  gdb  DQ4   VDD VSS dlat
+XLD5   D5    gd  gdb  DQ5   VDD VSS dlat
+XLD6   D6    gd  gdb  DQ6   VDD VSS dlat
+XLD7   D7    gd  gdb  DQ7   VDD VSS dlat
+XLD8   D8    gd  gdb  DQ8   VDD VSS dlat
+XLD9   D9    gd  gdb  DQ9   VDD VSS dlat
+XLD10  D10   gd  gdb  DQ10  VDD VSS dlat
+XLD11  D11   gd  gdb  DQ11  VDD VSS dlat
+XLD12  D12   gd  gdb  DQ12  VDD VSS dlat
+XLD13  D13   gd  gdb  DQ13  VDD VSS dlat
+XLD14  D14   gd  gdb  DQ14  VDD VSS dlat
+XLD15  D15   gd  gdb  DQ15  VDD VSS dlat
+
+* ---- output latches and Q buffers
+XQ0    SAO0   le  leb  Q0    VDD VSS outlatch
+XQ1    SAO1   le  leb  Q1    VDD VSS outlatch
+XQ2    SAO2   le  leb  Q2    VDD VSS outlatch
+XQ3    SAO3   le  leb  Q3    VDD VSS outlatch
+XQ4    SAO4   le  leb  Q4    VDD VSS outlatch
+XQ5    SAO5   le  leb  Q5    VDD VSS outlatch
+XQ6    SAO6   le  leb  Q6    VDD VSS outlatch
+XQ7    SAO7   le  leb  Q7    VDD VSS outlatch
+XQ8    SAO8   le  leb  Q8    VDD VSS outlatch
+XQ9    SAO9   le  leb  Q9    VDD VSS outlatch
+XQ10   SAO10  le  leb  Q10   VDD VSS outlatch
+XQ11   SAO11  le  leb  Q11   VDD VSS outlatch
+XQ12   SAO12  le  leb  Q12   VDD VSS outlatch
+XQ13   SAO13  le  leb  Q13   VDD VSS outlatch
+XQ14   SAO14  le  leb  Q14   VDD VSS outlatch
+XQ15   SAO15  le  leb  Q15   VDD VSS outlatch
 .ends ctrl
