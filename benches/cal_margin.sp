@@ -1,17 +1,17 @@
 victrip cal_margin: calibrate the replica, then the margin of a data column read in a read's own timing
-* The replica column, one data column, ctrl's own phase generator (the very gates that time a
-* read, with the replica's copies of its drivers) and the calibration logic through d_cosim
-* (design review, R4). RST_N rises at 12 ns; READY comes within 20 cycles; edge 21 reads the
-* data column's word 0, a stored 1 above fifteen cells holding 0 (the worst leakage).
-* Margin (architecture, Budgets): V(RBL) of the data column when its selected RWL crosses half
-* VDD, minus V_trip of that column's own amplifier in the same run and sample. For V_trip, CLK
-* stays high after the read, so PRE stays off and SAEN and the wordline stay on, and a 60 nA
-* sink ramps RBL down at about 2 mV/ns from 3 ns after the edge: V_trip is V(RBL) when SAO falls
-* through half VDD. (Halving the ramp moves V_trip by under 2 mV: bench trim shows it.)
-* meas/cal_margin.py prints margin_mv, vtrip_mv, level_mv, cal_cycles, code and cal_fail.
+* ------------------------------------------------------------------------------------------
+* cal_margin.sp    Calibration, then a data column's read-1 margin
+* ------------------------------------------------------------------------------------------
+* The replica column, one data column, ctrl's own phase generator and the decoder's wordline
+* path (the very gates that time a read in the macro) and the calibration logic in Icarus
+* through d_cosim. Edge 21 reads the data column's word 0, a stored 1 above fifteen cells
+* holding 0. CLK then stays high, so PRE stays off and SAEN and the wordline stay on; half a
+* period after the edge, where the macro's output latch closes, a 60 nA sink ramps RBL down
+* at about 2 mV/ns for V_trip. meas/cal_margin.py takes the margin over that half period.
 .include spice/ctrl.sp
 .include spice/column.sp
 .include spice/replica_column.sp
+.include spice/decoder.sp
 .include spice/victrip_cal.sp
 .include build/stim/cal_margin.sp
 
@@ -21,8 +21,9 @@ XPH CLK CE WE READY PRE_R EVAL_R ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
 + PRER PREBR SAENR RWLR VDD 0 ctrl_phase
 XCAL CLK RST_N REPOUT PRE_R EVAL_R T0 T1 T2 READY CAL_FAIL VDDD 0 victrip_cal_a
 XREP RWLR PRER PREBR SAENR T0 T1 T2 REPOUT VDD VDD 0 replica_column
-* the data column's word 0, selected by a wordline driver on ctrl's ENR
-XWL VDD ENR RWL0 VDD 0 wl_driver
+* ---- wordline: word 0 through the decoder on ctrl's ENR, as in the macro
+XDEC 0 0 0 0 ENR ENW RWL0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 VDD 0 decoder
 CRWL RWL0 0 12f                                    $ 15 more columns' read-access gates and the wire
 XCOL VDD VDD RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -32,7 +33,8 @@ CSAO SAO 0 2f                                      $ an output latch's input
 * the data column sees the macro's PRE edge (the injection at PRE's fall depends on it)
 CPRE PRE 0 180f
 CPREB PREB 0 10f
-ITRIP xcol.rbl 0 PWL(0 0 {tstop-117e-9} 0 {tstop-116.9e-9} 60n)
+* trip ramp from half a period after the read edge (tstop is 120 ns after it)
+ITRIP xcol.rbl 0 PWL(0 0 {tstop-115e-9} 0 {tstop-114.9e-9} 60n)
 
 .tran 100p {tstop} uic
 .control

@@ -1,13 +1,28 @@
 """Post script of bench cal_margin: the calibrated margin of a data column and the calibration.
 
-margin_mv = V(RBL) at the selected RWL's rise through half VDD, minus V_trip; V_trip = V(RBL)
-when SAO falls through half VDD under the slow ramp after the read. Also cal_cycles, code and
-cal_fail, read when READY rises (the bench names its code pins t0..t2).
+margin_mv = the level a read of a stored 1 leaves on the data column's RBL, minus V_trip of
+that column's amplifier. The level is the lowest V(RBL) from PRE's fall through 10 % of VDD
+(precharge off, transfer gate open) until the output latch closes at CLK's fall, half a
+period after the read edge (the bench holds CLK high, so that is where the macro's latch would
+close). injection_mv = V(RBL) at PRE's half-VDD fall minus that level: what a level taken while
+PRE is still falling would overstate. V_trip = V(RBL) when SAO falls through half VDD under the
+slow ramp that starts once the window has closed. Also cal_cycles, code and cal_fail, read
+when READY rises (the bench names its code pins t0..t2), and pre_to_rwl_ps.
 """
 
 import patterns
 import topmeas
 import waves as wv
+
+
+def read_level(w, vdd, t_edge, t_close, rbl="xcol.rbl", pre="pre"):
+    """(level, injection, t_off) of a read of a stored 1 at edge t_edge whose output latch
+    closes at t_close: the lowest V(rbl) from PRE's fall through 10 % of VDD until t_close, and
+    V(rbl) at PRE's half-VDD fall minus that level."""
+    t_half = wv.cross(w, pre, vdd / 2, "fall", t_edge - 1e-9, t_close)
+    t_off = wv.cross(w, pre, 0.1 * vdd, "fall", t_half, t_close)
+    _, level = wv.minimum(w, rbl, t_off, t_close)
+    return level, wv.value_at(w, rbl, t_half) - level, t_off
 
 
 def body():
@@ -18,18 +33,23 @@ def body():
     cycles, code, fail = topmeas.calibration(w, vdd)
     (k, op), = patterns.program("cal_margin").reads()
     t = patterns.edge(k)
-    t_rwl = wv.cross(w, "rwl0", vdd / 2, "rise", t - 1e-9, t + 3e-9)
-    level = wv.value_at(w, "xcol.rbl", t_rwl)
-    if wv.bit_at(w, "sao", t + 2.5e-9, vdd) != 1:
-        raise wv.MeasureError("the data column did not read its stored 1 (SAO is not high 2.5 ns after the edge)")
-    t_flip = wv.cross(w, "sao", vdd / 2, "fall", t + 3e-9)
+    t_close = t + patterns.PERIOD / 2
+    if wv.bit_at(w, "sao", t_close, vdd) != 1:
+        raise wv.MeasureError("the data column did not read its stored 1 (SAO is not high when the latch closes)")
+    level, injection, _ = read_level(w, vdd, t, t_close)
+    t_pre = wv.cross(w, "pre", vdd / 2, "fall", t - 1e-9, t_close)
+    t_rwl = wv.cross(w, "rwl0", vdd / 2, "rise", t - 1e-9, t_close)
+    t_flip = wv.cross(w, "sao", vdd / 2, "fall", t_close)
     vtrip = wv.value_at(w, "xcol.rbl", t_flip)
     wv.figure("cal_cycles", cycles)
     wv.figure("code", code)
     wv.figure("cal_fail", fail)
     wv.figure("level_mv", level * 1e3)
     wv.figure("vtrip_mv", vtrip * 1e3)
+    wv.figure("injection_mv", injection * 1e3)
+    wv.figure("pre_to_rwl_ps", (t_rwl - t_pre) * 1e12)
     wv.figure("margin_mv", (level - vtrip) * 1e3)
 
 
-topmeas.main(body)
+if __name__ == "__main__":
+    topmeas.main(body)

@@ -163,6 +163,19 @@ def integral(waves, name, start, stop):
     return float(np.trapezoid(vs, ts))
 
 
+def minimum(waves, name, start, stop):
+    """(time, value) of a vector's lowest point within [start, stop], both inside the record;
+    the window's ends count, linearly interpolated."""
+    if not start < stop:
+        raise MeasureError(f"{waves.source}: window for the minimum of {name} from {start} to {stop} is empty or reversed")
+    ends = [(start, value_at(waves, name, start)), (stop, value_at(waves, name, stop))]
+    t, v = waves.time, waves[name]
+    inside = (t > start) & (t < stop)
+    points = ends + list(zip(t[inside], v[inside]))
+    at, low = min(points, key=lambda point: point[1])
+    return float(at), float(low)
+
+
 def average(waves, name, start, stop):
     return integral(waves, name, start, stop) / (stop - start)
 

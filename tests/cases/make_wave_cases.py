@@ -193,7 +193,26 @@ def cal_cases():
     write("cal_code_moves.txt", *cal_waves(resets, [3, 8], 420 * N, tweak=moving_trim0))
 
 
+# ------------------------------------------------------------------ cal_margin's read
+
+def margin_cases():
+    # A read of a stored 1 at an edge at 1 ns, the latch closing at 3.5 ns. PRE falls from VDD
+    # at 1.0 ns to 0 at 1.4 ns: half VDD at 1.2 ns, 10 % of VDD at 1.36 ns. RWL crosses half
+    # VDD at 1.25 ns, while PRE is still falling, where RBL is 0.455 V. RBL falls from 0.50 V
+    # (1.1 ns) to 0.38 V (1.5 ns), sags to 0.375 V at 3.0 ns, and the trip ramp pulls it down
+    # only after 3.5 ns. Level 0.375 V; at PRE's half-VDD fall RBL is 0.470 V: injection 0.095 V.
+    pre = [(0, VDD), (1.0 * N, VDD), (1.4 * N, 0.0), (6 * N, 0.0)]
+    rwl = [(0, 0.0), (1.15 * N, 0.0), (1.35 * N, VDD), (6 * N, VDD)]
+    rbl = [(0, 0.5), (1.1 * N, 0.5), (1.5 * N, 0.38), (3.0 * N, 0.375), (3.5 * N, 0.376), (6 * N, 0.2)]
+    write("margin_read.txt", *table({"v(pre)": pre, "v(rwl0)": rwl, "v(xcol.rbl)": rbl},
+                                    extra_times=[1.2 * N, 1.25 * N, 1.36 * N]))
+    # The same read with PRE that never falls under 10 % of VDD (a driver too weak).
+    stuck = [(0, VDD), (1.0 * N, VDD), (1.4 * N, 0.3), (6 * N, 0.3)]
+    write("margin_pre_stuck.txt", *table({"v(pre)": stuck, "v(rwl0)": rwl, "v(xcol.rbl)": rbl}))
+
+
 if __name__ == "__main__":
     cases()
+    margin_cases()
     hand_written()
     cal_cases()
