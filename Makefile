@@ -5,7 +5,7 @@ CELLS := bitcell8t sense_amp sense_amp_rep wl_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/victrip.toml
 
-STIMS := mats read_access read_energy standby cal_margin
+STIMS := mats read_access read_energy standby cal_margin drift
 
 .PHONY: all netlists rtl stim logic test typ cal signoff clean
 

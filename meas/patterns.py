@@ -81,7 +81,7 @@ PROGRAMS = {
 }
 
 
-BENCHES = (*PROGRAMS, "standby", "cal_margin")
+BENCHES = (*PROGRAMS, "standby", "cal_margin", "drift")
 
 
 class Program:
@@ -113,6 +113,11 @@ def program(bench):
         # calibrate, then one read of the data column's word 0 (a stored 1); CLK then stays high,
         # so PRE stays off and the wordline and SAEN stay on while the trip point is ramped for
         return Program([r(0x0, 0x0001, "margin")], stop_after=TRIP_RAMP_TIME, hold_high=True)
+    if bench == "drift":
+        # calibrate at 1.1 vdd, the supply steps to 0.9 vdd (the deck), then a read of the data
+        # column's word 1 (a stored 0) and of word 0 (a stored 1), held high for the trip ramp
+        return Program([r(0x1, 0x0000, "drift"), r(0x0, 0x0001, "drift")], stop_after=TRIP_RAMP_TIME,
+                       hold_high=True)
     return Program(PROGRAMS[bench]())
 
 
@@ -168,12 +173,12 @@ def stimulus(bench):
         lines.append(f"VA{b} A{b} 0 PWL({_pwl(input_points(prog, lambda op, b=b: op.addr >> b & 1))})")
     for b in range(BITS):
         lines.append(f"VD{b} D{b} 0 PWL({_pwl(input_points(prog, lambda op, b=b: op.data >> b & 1 if op.kind == 'w' else 0))})")
-    if bench == "cal_margin":
+    if bench in ("cal_margin", "drift"):
         # the data column: the selected cell holds 1, the other fifteen 0 (QB = 1, the worst leakage)
         for a in range(WORDS):
             lines.append(f".ic v(xcol.xc{a}.q)={'{vdd}' if a == 0 else 0} v(xcol.xc{a}.qb)={0 if a == 0 else '{vdd}'}")
     # every cell starts in a defined state (kit notes: the operating point leaves cells metastable)
-    for a, word in enumerate(initial_words() if bench != "cal_margin" else []):
+    for a, word in enumerate(initial_words() if bench not in ("cal_margin", "drift") else []):
         for b in range(BITS):
             bit = word >> b & 1
             lines.append(f".ic v(xtop.xarr.xcol{b}.xc{a}.q)={'{vdd}' if bit else 0} "

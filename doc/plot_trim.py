@@ -1,8 +1,8 @@
 """Plot the precharge level after PRE falls against the trim code, at every corner, from the
-figures that bench trim printed in a signoff run. Writes docs/trim_levels.png (a generated
+figures that bench trim printed in a signoff run. Writes doc/trim_levels.png (a generated
 file, committed with this generator).
 
-    python3 docs/plot_trim.py [RUN_FOLDER]      # default build/signoff/victrip/spec/trim
+    python3 doc/plot_trim.py [RUN_FOLDER]      # default build/signoff/victrip/spec/trim
 """
 
 import re

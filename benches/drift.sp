@@ -1,0 +1,63 @@
+victrip drift: calibrate at 1.1 vdd, step the supply to 0.9 vdd, read a 0 and a 1
+* ------------------------------------------------------------------------------------------
+* drift.sp    Margin after a supply step since calibration
+* ------------------------------------------------------------------------------------------
+* cal_margin's circuit (replica, one data column, ctrl's phase generator, the decoder's
+* wordline path, the calibration logic) on a supply that calibrates at 1.1 vdd and then falls
+* to 0.9 vdd over two cycles, VDDD with it. The inputs pass through kit buffers on that
+* supply. Edge 21 reads word 1 (a stored 0), edge 22 word 0 (a stored 1); CLK then stays
+* high and a 60 nA sink ramps RBL for V_trip at the new supply. meas/drift.py prints
+* margin_after_mv and bits_wrong (of 2).
+.include spice/ctrl.sp
+.include spice/column.sp
+.include spice/replica_column.sp
+.include spice/decoder.sp
+.include spice/victrip_cal.sp
+.include build/stim/drift.sp
+
+* ---- supply: 1.1 vdd until 165 ns (READY by then), 0.9 vdd from 185 ns
+.param vcal={1.1*vdd} vrun={0.9*vdd}
+VDD  VDD  0 PWL(0 {vcal} 165n {vcal} 185n {vrun})
+VDDD VDDD 0 PWL(0 {vcal} 165n {vcal} 185n {vrun})
+
+* ---- inputs through kit buffers on the same supply
+XBCLK clkx CLK   VDD 0 sg13g2_buf_4
+XBRST rstx RST_N VDD 0 sg13g2_buf_1
+XBCE  cex  CE    VDD 0 sg13g2_buf_1
+XBA0  a0x  A0    VDD 0 sg13g2_buf_1
+XBWE  wex  WE    VDD 0 sg13g2_buf_1
+
+* ---- ctrl's phase generator, the address latch, the calibration logic
+XPH clkx cex wex READY PRE_R EVAL_R ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
++ PRER PREBR SAENR RWLR VDD 0 ctrl_phase
+XLA0 a0x ga gab aq0 VDD 0 dlat
+XCAL clkx rstx REPOUT PRE_R EVAL_R T0 T1 T2 READY CAL_FAIL VDDD 0 victrip_cal_a
+XREP RWLR PRER PREBR SAENR T0 T1 T2 REPOUT VDD VDD 0 replica_column
+
+* ---- wordlines 0 and 1 through the decoder on ctrl's ENR
+XDEC aq0 0 0 0 ENR ENW RWL0 RWL1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 VDD 0 decoder
+CRWL0 RWL0 0 12f                                   $ 15 more columns' read-access gates and the wire
+CRWL1 RWL1 0 12f
+
+* ---- the data column: word 0 holds 1, words 1-15 hold 0
+XCOL VDD VDD RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ SAO PRE PREB SAEN T0 T1 T2 VDD VDD 0 column
+CSAO SAO 0 2f                                      $ an output latch's input
+CPRE PRE 0 180f                                    $ the other 15 columns' amplifiers
+CPREB PREB 0 10f
+* trip ramp from half a period after the second read's edge (tstop is 120 ns after it)
+ITRIP xcol.rbl 0 PWL(0 0 {tstop-115e-9} 0 {tstop-114.9e-9} 60n)
+
+.tran 100p {tstop} uic
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+set xtrtol=7
+save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd)
+run
+wrdata drift.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd)
+.endc
+.end
