@@ -7,7 +7,7 @@ CONFIG := signoff/victrip.toml
 
 STIMS := mats read_access read_energy standby cal_margin drift
 
-.PHONY: all netlists rtl stim logic test typ cal signoff clean
+.PHONY: all netlists rtl stim logic test typ cal signoff crossings clean
 
 all: netlists rtl stim
 
@@ -28,6 +28,16 @@ cal: all
 # The whole sign-off: every row at every corner; the verdict is the last line.
 signoff: all
 	signoff run $(CONFIG)
+
+# Each block's shortest bench once where the ranges cross, outside CI: slow and cold at the high
+# supply, fast and hot at the low supply, the skewed corners at the other supply. Logs in
+# build/crossings/; the results are recorded in doc/crossings.md.
+CROSS_BENCHES := bitcell decoder trim sa_startup sa_loop cal_margin
+crossings: all
+	@mkdir -p build/crossings
+	set -o pipefail; rc=0; for c in "ss 1.32 0" "ff 1.08 70" "sf 1.32 0" "fs 1.32 70"; do set -- $$c; \
+	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
+	    --out build/signoff/crossings-$$1 | tee build/crossings/$$1.log || rc=1; done; exit $$rc
 
 # What CI runs: build, the Python tests, sign-off of each configuration, the pending list.
 test: all

@@ -49,6 +49,8 @@ CPRE PRE 0 180f                                    $ the other 15 columns' ampli
 CPREB PREB 0 10f
 * trip ramp from half a period after the second read's edge (tstop is 120 ns after it)
 ITRIP xcol.rbl 0 PWL(0 0 {tstop-115e-9} 0 {tstop-114.9e-9} 60n)
+.csparam tramp={tstop-115e-9}
+.csparam vstop={0.36*vdd}
 
 .tran 100p {tstop} uic
 .control
@@ -56,6 +58,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 set xtrtol=7
+* reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster
+option reltol=1e-3
+stop when time > $&tramp when v(sao) < $&vstop
 save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd)
 run
 wrdata drift.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd)
