@@ -20,6 +20,7 @@ RAMP = 100e-12         # input and clock edges
 RESET_RELEASE = 12e-9  # between edge 0 (5 ns) and edge 1 (15 ns)
 FIRST_ACCESS = 21      # worst-case calibration: 20 cycles (architecture, Interface and cycle)
 TRIP_RAMP_TIME = 120e-9  # cal_margin: time after the read for the trip-point ramp
+STANDBY_EDGES = 150    # standby: clock periods stopped, long enough for the bit lines to settle
 WORDS, BITS = 16, 16
 
 
@@ -90,7 +91,7 @@ class Program:
     def __init__(self, ops, first=FIRST_ACCESS, stop_after=None, standby=None, hold_high=False):
         self.ops = list(ops)
         self.first = first
-        self.standby = standby  # (after edge k, resume edge m): CE low and CLK stopped between
+        self.standby = list(standby or [])  # [(after edge k, resume edge m)]: CE low, CLK stopped
         self.hold_high = hold_high  # CLK stays high after the last access's edge
         self.last_edge = first + len(self.ops) - 1
         self.stop = edge(self.last_edge) + (stop_after if stop_after is not None else PERIOD)
@@ -105,10 +106,18 @@ class Program:
 
 def program(bench):
     if bench == "standby":
-        # calibrate, write all-ones, stop: CE low and CLK stopped low for 300 ns, then CE rises
-        # 5 ns (one precharge phase) before the first edge, which reads the all-ones word (R6)
-        ops = [w(0x6, 0xFFFF, "standby")] + [Op("idle")] * 30 + [r(0x6, 0xFFFF, "wake")]
-        return Program(ops, standby=(FIRST_ACCESS + 1, FIRST_ACCESS + 31))
+        # calibrate, write FFFF to word 6, 0000 to word 9 and a mixed word to word 3, read word 3
+        # (some bit lines low, some precharged), then CE low and CLK stopped low for
+        # STANDBY_EDGES periods; CE rises 5 ns (one precharge phase) before the wake edge, which
+        # reads word 6 (FFFF) at a new address (R6, F4). A second standby of the same length
+        # ends in a read of word 9 (0000), so each word is read from settled bit lines.
+        ops = [w(0x6, 0xFFFF, "standby"), w(0x9, 0x0000, "standby"), w(0x3, 0x5A3C, "standby"),
+               r(0x3, 0x5A3C, "standby")]
+        first_stop = FIRST_ACCESS + len(ops) - 1
+        ops += [Op("idle")] * STANDBY_EDGES + [r(0x6, 0xFFFF, "wake")]
+        ops += [Op("idle")] * STANDBY_EDGES + [r(0x9, 0x0000, "wake")]
+        wake = first_stop + STANDBY_EDGES + 1
+        return Program(ops, standby=[(first_stop, wake), (wake, wake + STANDBY_EDGES + 1)])
     if bench == "cal_margin":
         # calibrate, then one read of the data column's word 0 (a stored 1); CLK then stays high,
         # so PRE stays off and the wordline and SAEN stay on while the trip point is ramped for
@@ -137,7 +146,7 @@ def clock_points(prog):
     """CLK as (time, level) changes: low first, rising at every edge up to the stop."""
     points, k = [(0.0, 0)], 0
     while edge(k) < prog.stop:
-        if prog.standby and prog.standby[0] < k < prog.standby[1]:
+        if any(stop < k < wake for stop, wake in prog.standby):
             k += 1
             continue  # clock stopped low
         points.append((edge(k) - RAMP / 2, 1))
@@ -154,7 +163,7 @@ def input_points(prog, value_of):
     for i, op in enumerate(prog.ops):
         k = prog.edge_of(i)
         start = edge(k - 1) + HOLD
-        if prog.standby and k == prog.standby[1]:
+        if any(k == wake for _, wake in prog.standby):
             start = edge(k) - PERIOD / 2  # after standby: CE rises one precharge phase before the edge
         points.append((start, value_of(op)))
     points.append((edge(prog.last_edge) + HOLD, 0))

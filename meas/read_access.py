@@ -18,7 +18,7 @@ def body():
     reads = patterns.program("read_access").reads()
     rises, falls, gaps, closes = [], [], [], []
     for (k0, before), (k, op) in zip(reads, reads[1:]):
-        t_clk = wv.cross(w, "clk", vdd / 2, "rise", patterns.edge(k) - 1e-9)
+        t_clk = wv.cross(w, topmeas.CLK, vdd / 2, "rise", patterns.edge(k) - 1e-9)
         for b in range(patterns.BITS):
             old, new = before.expect >> b & 1, op.expect >> b & 1
             if old == new:

@@ -63,13 +63,13 @@ def test_standby_stops_the_clock_and_sets_ce_up_one_phase_before_the_wake_edge()
     text = patterns.stimulus("standby")
     clk = _pwl_points(text, "VCLK")
     t = np.array([p[0] for p in clk]); v = np.array([p[1] for p in clk])
-    wake = patterns.edge(prog.standby[1])
     rises = wv.crossings(t, v, VDD / 2, "rise")
-    gap = [r for r in rises if patterns.edge(prog.standby[0]) < r < wake]
-    assert not gap
     ce = _pwl_points(text, "VCE")
     up = [a for (a, va), (b, vb) in zip(ce, ce[1:]) if va == 0 and vb == VDD]
-    assert up[-1] == pytest.approx(wake - patterns.PERIOD / 2)
+    assert len(prog.standby) == 2
+    for stop, wake in prog.standby:
+        assert not [r for r in rises if patterns.edge(stop) + patterns.PERIOD / 2 < r < patterns.edge(wake) - patterns.PERIOD]
+        assert min(abs(a - (patterns.edge(wake) - patterns.PERIOD / 2)) for a in up) < 1e-15
 
 
 def _waves_with_reads(prog, words, stop=None):
@@ -111,13 +111,13 @@ def test_calibration_counts_edges_from_reset_release_to_ready():
     ready_at = patterns.edge(12) + 0.3e-9
     ready = VDD * (t > ready_at)
     code = {"code0": VDD * (t > 0), "code1": 0 * t, "code2": VDD * (t > 0)}
-    w = wv.Waves(t, {"clk": clk, "rst_n": rst, "ready": ready, "cal_fail": 0 * t, **code}, "built")
+    w = wv.Waves(t, {topmeas.CLK: clk, topmeas.RST: rst, "ready": ready, "cal_fail": 0 * t, **code}, "built")
     assert topmeas.calibration(w, VDD) == (12, 5, 0)
 
 
 def test_calibration_without_ready_is_an_error():
     t = np.linspace(0, 100e-9, 1001)
-    w = wv.Waves(t, {"clk": VDD * (t % 10e-9 > 5e-9), "rst_n": VDD * (t > 12e-9), "ready": 0 * t,
+    w = wv.Waves(t, {topmeas.CLK: VDD * (t % 10e-9 > 5e-9), topmeas.RST: VDD * (t > 12e-9), "ready": 0 * t,
                      "cal_fail": 0 * t, "code0": 0 * t, "code1": 0 * t, "code2": 0 * t}, "built")
     with pytest.raises(wv.MeasureError, match="ready"):
         topmeas.calibration(w, VDD)
