@@ -1,4 +1,7 @@
-# victrip: build, simulate and sign off. Every target works from a clean clone.
+# ------------------------------------------------------------------------------------------
+# Makefile    victrip build, simulation and sign-off targets
+# ------------------------------------------------------------------------------------------
+# Every target works from a clean clone.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 CELLS := bitcell8t sense_amp sense_amp_rep wl_driver

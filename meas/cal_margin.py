@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# cal_margin.py    Post script of cal_margin: calibrated read-1 margin
+# ------------------------------------------------------------------------------------------
 """Post script of bench cal_margin: the calibrated margin of a data column and the calibration.
 
 margin_mv = the level a read of a stored 1 leaves on the data column's RBL, minus V_trip of

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# drift.py    Post script of drift: margin after a supply step
+# ------------------------------------------------------------------------------------------
 """Post script of bench drift: the margin and the bits read after a supply step since calibration.
 
 The deck calibrates at 1.1 vdd and steps the supply to 0.9 vdd before its two reads: word 1

@@ -1,8 +1,12 @@
+# ------------------------------------------------------------------------------------------
+# mats.py    Post script of mats: MATS+ bits read
+# ------------------------------------------------------------------------------------------
 """Post script of bench mats: the calibration's outcome and every bit read, against MATS+.
 
 Prints cal_cycles, code, cal_fail; bits_wrong (of the 512 MATS+ bits; a bit not read back,
-undecided or missing, counts as wrong), bits_read, hop_bits_wrong (the address hop), and
-every word read, with its expected word, as a comment line.
+undecided or missing, counts as wrong), bits_read, hop_bits_wrong (the address hop),
+idle_bits_wrong (a read of 0 and of 1, each after an idle cycle), and every word read, with
+its expected word, as a comment line.
 """
 
 import patterns
@@ -15,8 +19,8 @@ def body():
     w = wv.read(topmeas.run_dir() / "mats.txt")
     cycles, code, fail = topmeas.calibration(w, vdd)
     prog = patterns.program("mats")
-    wrong = {"mats": 0, "hop": 0}
-    total = {"mats": 0, "hop": 0}
+    wrong = {"mats": 0, "hop": 0, "idle": 0}
+    total = {"mats": 0, "hop": 0, "idle": 0}
     decided = 0
     for op, bits in topmeas.read_bits(w, prog, vdd):
         bad = topmeas.wrong_bits(op, bits)
@@ -32,6 +36,7 @@ def body():
     wv.figure("cal_fail", fail)
     wv.figure("bits_read", decided)
     wv.figure("hop_bits_wrong", wrong["hop"])
+    wv.figure("idle_bits_wrong", wrong["idle"])
     wv.figure("bits_wrong", wrong["mats"])
 
 

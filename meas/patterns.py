@@ -1,11 +1,17 @@
+# ------------------------------------------------------------------------------------------
+# patterns.py    Access programs and stimulus of the top-level benches
+# ------------------------------------------------------------------------------------------
 """The access programs of victrip's top-level benches, and the stimulus they become.
 
 One module holds both sides of each bench: the sequence of accesses that the deck's sources
 drive (written as a SPICE include into build/stim/ by `make stim`) and the reads that the
 post script expects back. The clock is 100 MHz, 50 % duty, starting low: rising edge k is at
 EDGE0 + k * PERIOD. RST_N rises between edges 0 and 1, so edge 1 is the first edge the
-calibration logic sees; with the worst case of 20 cycles READY is up after edge 20, and the
-first access is at edge FIRST_ACCESS. Inputs for the access at edge k change HOLD after edge
+calibration logic sees; a calibration of C cycles raises READY after edge C. The benches at
+the nominal corners start two cycles after the slowest calibration seen there (FIRST_ACCESS);
+those whose calibration can land anywhere (mismatch samples, a supply step) wait out the
+worst case of 20 cycles (FIRST_ACCESS_ANY). ctrl drops an access before READY, so a
+calibration slower than assumed shows as bits wrong, never as a pass. Inputs for the access at edge k change HOLD after edge
 k - 1 and stay until HOLD after edge k.
 
     python3 meas/patterns.py BENCH > build/stim/BENCH.sp
@@ -18,7 +24,10 @@ EDGE0 = 5e-9
 HOLD = 1e-9            # input hold after the edge, then the next access's values
 RAMP = 100e-12         # input and clock edges
 RESET_RELEASE = 12e-9  # between edge 0 (5 ns) and edge 1 (15 ns)
-FIRST_ACCESS = 21      # worst-case calibration: 20 cycles (architecture, Interface and cycle)
+CAL_CYCLES_MAX = 20                       # worst case (architecture, Interface and cycle)
+CAL_CYCLES_SEEN = 10                      # slowest at the five corners: code 3
+FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
+FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
 TRIP_RAMP_TIME = 120e-9  # cal_margin: time after the read for the trip-point ramp
 WORDS, BITS = 16, 16
 
@@ -65,14 +74,20 @@ def address_hop():
             w(0x0, 0xFFFF, "hop"), r(0xF, 0x0000, "hop"), r(0x0, 0xFFFF, "hop")]
 
 
+def after_idle():
+    """A read of 0 and a read of 1, each after an idle cycle: SAEN has been off, so the
+    precharge before each is the shortest the amplifier sees (design review, F5)."""
+    return [Op("idle"), r(0xF, 0x0000, "idle"), Op("idle"), r(0x0, 0xFFFF, "idle")]
+
+
 def initial_words():
     """Contents before the first write: a fixed mix, so the first writes must flip cells."""
     return [(0x9A5C * (a + 1) + 0x3C3) & 0xFFFF for a in range(WORDS)]
 
 
 PROGRAMS = {
-    # calibrate, then MATS+ and the address hop
-    "mats": lambda: mats_plus() + address_hop(),
+    # calibrate, then MATS+, the address hop and reads after idle cycles
+    "mats": lambda: mats_plus() + address_hop() + after_idle(),
     # calibrate, then rising and falling Q on every bit, twice each
     "read_access": lambda: [w(0x5, 0xFFFF), w(0xA, 0x0000), r(0x5, 0xFFFF), r(0xA, 0x0000), r(0x5, 0xFFFF),
                             r(0xA, 0x0000)],
@@ -112,12 +127,13 @@ def program(bench):
     if bench == "cal_margin":
         # calibrate, then one read of the data column's word 0 (a stored 1); CLK then stays high,
         # so PRE stays off and the wordline and SAEN stay on while the trip point is ramped for
-        return Program([r(0x0, 0x0001, "margin")], stop_after=TRIP_RAMP_TIME, hold_high=True)
+        return Program([r(0x0, 0x0001, "margin")], first=FIRST_ACCESS_ANY, stop_after=TRIP_RAMP_TIME,
+                       hold_high=True)
     if bench == "drift":
         # calibrate at 1.1 vdd, the supply steps to 0.9 vdd (the deck), then a read of the data
         # column's word 1 (a stored 0) and of word 0 (a stored 1), held high for the trip ramp
-        return Program([r(0x1, 0x0000, "drift"), r(0x0, 0x0001, "drift")], stop_after=TRIP_RAMP_TIME,
-                       hold_high=True)
+        return Program([r(0x1, 0x0000, "drift"), r(0x0, 0x0001, "drift")], first=FIRST_ACCESS_ANY,
+                       stop_after=TRIP_RAMP_TIME, hold_high=True)
     return Program(PROGRAMS[bench]())
 
 

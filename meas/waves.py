@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# waves.py    Waveform reading and measurements
+# ------------------------------------------------------------------------------------------
 """Waveform measurements for victrip's benches.
 
 A deck writes its waveforms with ngspice's `wrdata` (with `set wr_singlescale` and

@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# The project's tests, as `make test` runs them after the build: pytest, the logic bench in
-# Icarus, `signoff run` on each configuration in signoff/, then the pending list. The last line
-# counts them: 'N passed, N failed'. A suite that cannot run counts as failed.
+# ------------------------------------------------------------------------------------------
+# run.sh    The project's tests, as make test runs them
+# ------------------------------------------------------------------------------------------
+# pytest, the logic bench, `signoff run` on each configuration, then the pending list.
+# A suite that cannot run counts as failed.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 passed=0 failed=0

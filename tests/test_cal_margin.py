@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_cal_margin.py    Tests of the read-1 level measurement
+# ------------------------------------------------------------------------------------------
 """meas/cal_margin.py's read level on known waveforms (tests/cases/margin_*.txt, written by
 tests/cases/make_wave_cases.py), and waves.minimum in both orders."""
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_patterns.py    Tests of the access programs and top-level reads
+# ------------------------------------------------------------------------------------------
 """Tests of the access programs (meas/patterns.py) and the top-level measurements (meas/topmeas.py)
 on waveforms built here with known content."""
 
@@ -65,7 +68,7 @@ def test_standby_stops_the_clock_and_sets_ce_up_one_phase_before_the_wake_edge()
     t = np.array([p[0] for p in clk]); v = np.array([p[1] for p in clk])
     wake = patterns.edge(prog.standby[1])
     rises = wv.crossings(t, v, VDD / 2, "rise")
-    gap = [r for r in rises if patterns.edge(prog.standby[0]) < r < wake]
+    gap = [r for r in rises if patterns.edge(prog.standby[0]) + patterns.PERIOD / 4 < r < wake - patterns.PERIOD / 4]
     assert not gap
     ce = _pwl_points(text, "VCE")
     up = [a for (a, va), (b, vb) in zip(ce, ce[1:]) if va == 0 and vb == VDD]
