@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_patterns.py    Tests of the access programs and top-level reads
+# ------------------------------------------------------------------------------------------
 """Tests of the access programs (meas/patterns.py) and the top-level measurements (meas/topmeas.py)
 on waveforms built here with known content."""
 
@@ -68,7 +71,7 @@ def test_standby_stops_the_clock_and_sets_ce_up_one_phase_before_the_wake_edge()
     up = [a for (a, va), (b, vb) in zip(ce, ce[1:]) if va == 0 and vb == VDD]
     assert len(prog.standby) == 2
     for stop, wake in prog.standby:
-        assert not [r for r in rises if patterns.edge(stop) + patterns.PERIOD / 2 < r < patterns.edge(wake) - patterns.PERIOD]
+        assert not [r for r in rises if patterns.edge(stop) + patterns.PERIOD / 4 < r < patterns.edge(wake) - patterns.PERIOD / 4]
         assert min(abs(a - (patterns.edge(wake) - patterns.PERIOD / 2)) for a in up) < 1e-15
 
 
