@@ -12,7 +12,8 @@ import waves as wv
 
 STROBE = 9e-9  # Q is judged 9 ns after its read edge: the output latch has closed at 5 ns
 
-# The macro's CLK and RST_N pins, behind the fixture's kit buffers (benches/top_fixture.sp).
+# The macro's CLK and RST_N pins, behind the fixture's kit buffers (benches/top_fixture.sp);
+# cal_margin and drift drive ctrl's phase generator from sources named clk and rst_n.
 CLK, RST = "pin_clk", "pin_rst_n"
 
 # Each block's supply branch inside the top (spice/victrip.sp), as the benches save them.
@@ -36,9 +37,10 @@ def supply():
 def calibration(w, vdd):
     """(cal_cycles, code, cal_fail): rising CLK edges from RST_N's release to READY's rise, and
     the code and fail flag just after READY rose."""
-    release = wv.cross(w, RST, vdd / 2, "rise")
+    clk, rst = (CLK, RST) if CLK in w.vectors else ("clk", "rst_n")
+    release = wv.cross(w, rst, vdd / 2, "rise")
     ready = wv.cross(w, "ready", vdd / 2, "rise", after=release)
-    edges = [t for t in wv.crossings(w.time, w[CLK], vdd / 2, "rise") if release < t < ready]
+    edges = [t for t in wv.crossings(w.time, w[clk], vdd / 2, "rise") if release < t < ready]
     if not edges:
         raise wv.MeasureError("READY rose with no clock edge after RST_N's release")
     settle = ready + 0.5e-9
