@@ -22,8 +22,8 @@ option numdgt=7
 * ngspice lowers trtol to 1 for the whole deck when an XSPICE device is present; 7 (its
 * default) moved cal_margin's margin by 1 mV and took 30 % less time.
 set xtrtol=7
-save v(pin_clk) v(pin_rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xtop.pre) i(vdd) i(v.xtop.vpa) i(v.xtop.vps) i(v.xtop.vpd) i(v.xtop.vpc) i(vclkd)
+save v(pin_clk) v(pin_rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xtop.pre) i(vdd) i(v.xtop.vpa) i(v.xtop.vps) i(v.xtop.vpd) i(v.xtop.vpc) i(vclkd) v(xtop.xctl.le) v(xtop.sao0)
 run
-wrdata read_energy.txt v(pin_clk) v(pin_rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xtop.pre) i(vdd) i(v.xtop.vpa) i(v.xtop.vps) i(v.xtop.vpd) i(v.xtop.vpc) i(vclkd)
+wrdata read_energy.txt v(pin_clk) v(pin_rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xtop.pre) i(vdd) i(v.xtop.vpa) i(v.xtop.vps) i(v.xtop.vpd) i(v.xtop.vpc) i(vclkd) v(xtop.xctl.le) v(xtop.sao0)
 .endc
 .end

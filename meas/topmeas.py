@@ -11,6 +11,7 @@ import patterns
 import waves as wv
 
 STROBE = 9e-9  # Q is judged 9 ns after its read edge: the output latch has closed at 5 ns
+START = 1e-9   # the decks start with uic: the fixture's buffers settle within this, before edge 0
 
 # The macro's CLK and RST_N pins, behind the fixture's kit buffers (benches/top_fixture.sp);
 # cal_margin and drift drive ctrl's phase generator from sources named clk and rst_n.
@@ -38,7 +39,7 @@ def calibration(w, vdd):
     """(cal_cycles, code, cal_fail): rising CLK edges from RST_N's release to READY's rise, and
     the code and fail flag just after READY rose."""
     clk, rst = (CLK, RST) if CLK in w.vectors else ("clk", "rst_n")
-    release = wv.cross(w, rst, vdd / 2, "rise")
+    release = wv.cross(w, rst, vdd / 2, "rise", after=START)
     ready = wv.cross(w, "ready", vdd / 2, "rise", after=release)
     edges = [t for t in wv.crossings(w.time, w[clk], vdd / 2, "rise") if release < t < ready]
     if not edges:

@@ -118,6 +118,18 @@ def test_calibration_counts_edges_from_reset_release_to_ready():
     assert topmeas.calibration(w, VDD) == (12, 5, 0)
 
 
+def test_calibration_skips_the_buffers_start_up_glitch():
+    # with uic the fixture's buffers put RST_N and READY briefly high in the first 10 ps
+    t = np.linspace(0, 300e-9, 30001)
+    clk = VDD * ((((t - patterns.EDGE0) % patterns.PERIOD) < patterns.PERIOD / 2) & (t >= patterns.EDGE0))
+    glitch = (t > 0) & (t < 20e-12)
+    rst = VDD * ((t > patterns.RESET_RELEASE) | glitch)
+    ready = VDD * ((t > patterns.edge(12) + 0.3e-9) | glitch)
+    code = {"code0": VDD * (t > 0), "code1": 0 * t, "code2": VDD * (t > 0)}
+    w = wv.Waves(t, {topmeas.CLK: clk, topmeas.RST: rst, "ready": ready, "cal_fail": 0 * t, **code}, "built")
+    assert topmeas.calibration(w, VDD) == (12, 5, 0)
+
+
 def test_calibration_without_ready_is_an_error():
     t = np.linspace(0, 100e-9, 1001)
     w = wv.Waves(t, {topmeas.CLK: VDD * (t % 10e-9 > 5e-9), topmeas.RST: VDD * (t > 12e-9), "ready": 0 * t,
