@@ -29,7 +29,7 @@ CAL_CYCLES_SEEN = 10                      # slowest at the five corners: code 3
 FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
 TRIP_RAMP_TIME = 120e-9  # cal_margin: time after the read for the trip-point ramp
-STANDBY_EDGES = 150    # standby: clock periods stopped, long enough for the bit lines to settle
+STANDBY_EDGES = 2000   # standby: 20 us stopped; at ff 70 C the read bit lines leak down at 90 mV/us for about 5 us
 WORDS, BITS = 16, 16
 
 

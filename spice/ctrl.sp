@@ -98,27 +98,15 @@ XMSE3  SAEN   saenb  VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.2u    $ 16 foot gate
 XMSE4  SAEN   saenb  VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 
 * ---- output latch enable: opens once the amplifier has resolved, closes at CLK fall
-* LE = not enrb and not late: enrb falls at CLK rise of a read, late falls t_open later
-* through four skewed stages (slow edge: PMOS 0.15/1u or a stack of four 0.2/0.13u NMOS,
-* each into a MOS load), and both rise again at CLK fall, fast. t_open is sized for the
-* amplifier's resolve at ss 0 C (Q then shows no precharged 1 on a read of 0).
-XMT1P  t1     enrb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=1u      $ slow rise
-XMT1N  t1     enrb   VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
-XCT1   VSS    t1     VSS    VSS  sg13_lv_nmos  w=1u     l=1u      $ load
-XMT2P  t2     t1     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
-XMT2A  t2     t1     n2a    VSS  sg13_lv_nmos  w=0.2u   l=0.13u   $ slow fall: stacked pull-down
-XMT2B  n2a    t1     n2b    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
-XMT2C  n2b    t1     n2c    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
-XMT2D  n2c    t1     VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
-XCT2   VSS    t2     VSS    VSS  sg13_lv_nmos  w=1u     l=1u      $ load
-XMT3P  t3     t2     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1u      $ slow rise
-XMT3N  t3     t2     VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u
-XCT3   VSS    t3     VSS    VSS  sg13_lv_nmos  w=1u     l=1u      $ load
-XMT4P  late   t3     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
-XMT4A  late   t3     n4a    VSS  sg13_lv_nmos  w=0.2u   l=0.13u   $ slow fall: stacked pull-down
-XMT4B  n4a    t3     n4b    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
-XMT4C  n4b    t3     n4c    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
-XMT4D  n4c    t3     VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
+* LE = not enrb and not late: enrb falls at CLK rise of a read, late follows it through five
+* kit delay gates (0.49-0.53 ns each at ss 1.08 V, 0.36 tt, 0.26-0.29 ff), so LE opens about
+* 2.7 ns after CLK at ss, 1.9 at tt, 1.4 at ff: after the amplifier's resolve (1.75 ns at ss),
+* so Q never shows SAO's precharged 1 on a read of 0. LE falls with enrb at CLK fall.
+XDL1   dl1    enrb   VDD    VSS  sg13g2_dlygate4sd3_1
+XDL2   dl2    dl1    VDD    VSS  sg13g2_dlygate4sd3_1
+XDL3   dl3    dl2    VDD    VSS  sg13g2_dlygate4sd3_1
+XDL4   dl4    dl3    VDD    VSS  sg13g2_dlygate4sd3_1
+XDL5   late   dl4    VDD    VSS  sg13g2_dlygate4sd3_1
 XMLE1  nle    enrb   VDD    VDD  sg13_lv_pmos  w=1.2u   l=0.13u   $ NOR: series PMOS, off stacked at rest
 XMLE2  LE     late   nle    VDD  sg13_lv_pmos  w=1.2u   l=0.13u
 XMLE3  LE     enrb   VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u   $ closes the latches at CLK fall
