@@ -85,3 +85,19 @@ last within each block.
    both failed; read_access gave no figure). Fix: the top-level decks start from their .ic
    (every bit cell defined) with `uic`; the other nodes settle in the first nanoseconds,
    long before calibration.
+17. **The low-leakage output latch enable never opened at ss.** The redrawn ctrl delayed
+   LE behind four skewed stages (PMOS 0.15/1 um and four-high NMOS stacks into 1x1 um MOS
+   loads) to clear SAO's precharged 1 (review F3). A ctrl-and-decoder screen at ss 1.08 V
+   0 C (build/leak/le.sp, .tran) showed each stage taking 1.5-2.5 ns: `late` had not fallen
+   when CLK fell, so LE stayed low and Q would never load. Fix: five kit delay gates
+   (dlygate4sd3), LE opens 2.71 ns after CLK at ss 0 C in the same screen; they add about
+   30 nA at ff 70 C (.op screen of ctrl, decoder and write drivers).
+18. **The reset release was found at t = 0.** With the inputs behind kit buffers and `uic`,
+   the buffers' outputs start high for about 10 ps; topmeas took that as RST_N's release
+   and the post scripts of read_energy and standby stopped (power-read_energy1,
+   power-standby1). Fix: the release is looked for after 1 ns.
+19. **Standby bit lines not settled after 1.5 us (F4).** At ff 1.32 V 70 C the read bit
+   lines left high fall at 85-90 mV/us, those left low rise to about 0.1 V, and the macro's
+   current was still falling (312 nA at 1.6 us, the amplifiers' share 160 to 80 nA as the
+   bit lines fall) (power-standby1). Fix: 20 us standbys, tmax 20 ns; the window opens once
+   every read bit line drifts slower than 20 mV/us.
