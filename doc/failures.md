@@ -87,11 +87,11 @@ last within each block.
    long before calibration.
 17. **The low-leakage output latch enable never opened at ss.** The redrawn ctrl delayed
    LE behind four skewed stages (PMOS 0.15/1 um and four-high NMOS stacks into 1x1 um MOS
-   loads) to clear SAO's precharged 1 (review F3). A ctrl-and-decoder screen at ss 1.08 V
-   0 C (build/leak/le.sp, .tran) showed each stage taking 1.5-2.5 ns: `late` had not fallen
-   when CLK fell, so LE stayed low and Q would never load. Fix: five kit delay gates
-   (dlygate4sd3), LE opens 2.71 ns after CLK at ss 0 C in the same screen; they add about
-   30 nA at ff 70 C (.op screen of ctrl, decoder and write drivers).
+   loads) to clear SAO's precharged 1 (review F3). A scratch transient of ctrl and the
+   decoder at ss 1.08 V 0 C showed each stage taking 1.5-2.5 ns: `late` had not fallen when
+   CLK fell, so LE stayed low and Q would never load. Fix: five kit delay gates
+   (dlygate4sd3); LE opens 2.71 ns after CLK in the same transient. They add about 30 nA
+   at ff 70 C (a scratch .op of ctrl, decoder and write drivers).
 18. **The reset release was found at t = 0.** With the inputs behind kit buffers and `uic`,
    the buffers' outputs start high for about 10 ps; topmeas took that as RST_N's release
    and the post scripts of read_energy and standby stopped (power-read_energy1,
