@@ -3,7 +3,8 @@ the bit lines have settled, each block's share, and the reads after waking (R6, 
 
 The bit lines float when SAEN falls and drift on leakage alone, so the current is averaged
 only from settle_ns after CLK stopped: from there until the wake, no read bit line (the 16
-data columns' and the replica's) drifts faster than DRIFT. A run whose bit lines have not
+data columns' and the replica's), nor the write drivers' supply behind their header and a
+write bit line, drifts faster than DRIFT. A run whose bit lines have not
 settled SETTLED_SPAN before the wake gives no figure.
 """
 
@@ -14,6 +15,7 @@ import topmeas
 import waves as wv
 
 RBLS = [f"xtop.xarr.xcol{b}.rbl" for b in range(patterns.BITS)] + ["xtop.xrep.rbl"]
+FLOATING = RBLS + ["xtop.vdd_w", "xtop.wbl0"]  # and the write drivers' supply behind the header
 DRIFT = 20.0          # mV/us: 0.6 nA into a 30 fF bit line
 SPAN = 50e-9          # drift measured over this span
 SETTLED_SPAN = 100e-9  # the shortest averaging window
@@ -28,9 +30,9 @@ def drift_rate(w, name, start, stop):
 
 
 def settle_time(w, start, stop):
-    """The first time after start from which every bit line drifts slower than DRIFT until stop."""
+    """The first time after start from which every floating node drifts slower than DRIFT until stop."""
     settled = start
-    for name in RBLS:
+    for name in FLOATING:
         at, rate = drift_rate(w, name, start, stop)
         if len(at) == 0:
             raise wv.MeasureError("the standby is shorter than the drift span")
@@ -57,7 +59,7 @@ def body():
     if stop - settled < SETTLED_SPAN:
         raise wv.MeasureError(f"the bit lines settle {(settled - stopped) * 1e9:.0f} ns after CLK stops, "
                               f"less than {SETTLED_SPAN * 1e9:.0f} ns before the wake: lengthen the standby")
-    drift = max(float(drift_rate(w, name, settled, stop)[1].max()) for name in RBLS)
+    drift = max(float(drift_rate(w, name, settled, stop)[1].max()) for name in FLOATING)
     levels = [wv.value_at(w, name, stop) for name in RBLS]
     wrong = 0
     for op, bits in topmeas.read_bits(w, prog, vdd):
@@ -67,7 +69,7 @@ def body():
     wv.figure("code", code)
     wv.figure("settle_ns", (settled - stopped) * 1e9)
     wv.figure("window_ns", (stop - settled) * 1e9)
-    wv.figure("rbl_drift_mv_us", drift)
+    wv.figure("drift_mv_us", drift)
     wv.figure("rbl_min_mv", min(levels) * 1e3)
     wv.figure("rbl_max_mv", max(levels) * 1e3)
     for name, vector in topmeas.BRANCHES.items():
