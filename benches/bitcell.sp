@@ -1,4 +1,7 @@
 bitcell: one 8T cell in a column's load -- write 1->0 and 0->1, read current, leakage, loads
+* ------------------------------------------------------------------------------------------
+* bitcell.sp    One 8T cell in a column's load
+* ------------------------------------------------------------------------------------------
 * X0 is the cell under test, on its own VSS branch (VSSC), so that its total leakage (from
 * VDD, from the held-high write bit lines through its access devices, and from RBL through
 * its read port) is the current out of that branch. X1..X15 share its bit lines: their

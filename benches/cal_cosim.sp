@@ -1,4 +1,7 @@
 cal_cosim: the calibration logic in ngspice through d_cosim (Icarus), with a replica stand-in
+* ------------------------------------------------------------------------------------------
+* cal_cosim.sp    Calibration logic through d_cosim, replica stand-in
+* ------------------------------------------------------------------------------------------
 * What it measures: the clock cycles from the release of RST_N to READY, and the code and
 * CAL_FAIL that the logic lands on, read from the analog outputs of spice/victrip_cal.sp, at
 * each corner's supply. Two calibrations: the replica stand-in passes from code 3 (expected:

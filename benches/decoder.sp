@@ -1,4 +1,7 @@
 decoder: 4-to-16 decode and wordline drivers, in their loads -- decode time, WL time, glitch, leakage
+* ------------------------------------------------------------------------------------------
+* decoder.sp    Row decoder and wordline drivers in their loads
+* ------------------------------------------------------------------------------------------
 * The decoder (spice/decoder.sp, with 32 wl_driver cells) on its own supply VDDD. Rows 0
 * and 15 carry real cells: 16 bitcell8t each, on a wordline of 16 sections (5 ohm, 2 fF
 * of wire a cell pitch); the far end is the 16th cell. The other 28 wordlines carry their

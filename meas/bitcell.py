@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# bitcell.py    Post script of bitcell: read current, write, leakage
+# ------------------------------------------------------------------------------------------
 """Figures of the bitcell bench (benches/bitcell.sp), from bitcell.txt in $SIGNOFF_DIR.
 
 i_read_ua  read current of a stored 0 into RBL held at 0.45 V, mean over 17-19 ns

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# cal_cosim.py    Post script of cal_cosim: cycles, code, CAL_FAIL
+# ------------------------------------------------------------------------------------------
 """cal_cosim: the calibrations that benches/cal_cosim.sp ran through d_cosim.
 
 For each release of RST_N (a rising crossing of vdd/2), up to the next reset or the end of

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# decoder.py    Post script of decoder: decode and wordline times
+# ------------------------------------------------------------------------------------------
 """Figures of the decoder bench (benches/decoder.sp), from decoder.txt in $SIGNOFF_DIR.
 
 t_decode_ns  worst address change (A at 50 %) to a decoded line Dk at 50 %: the new line's

@@ -1,5 +1,6 @@
-// victrip_cal: start-up calibration of victrip's precharge trim code.
-//
+// -----------------------------------------------------------------------------------------
+// victrip_cal.sv    Start-up calibration of the precharge trim code
+// -----------------------------------------------------------------------------------------
 // From every release of rst_n, after a 2-flop reset synchroniser, trial k = 0, 1, ... 7:
 //   one cycle with pre_r = 1   (the replica precharges at code k; trim = k),
 //   one cycle with eval_r = 1  (the replica's wordline is up, precharge off; trim = k).

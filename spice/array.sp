@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------
+* array.sp    Sixteen 8T columns with wordline and RBL wire loads
+* ------------------------------------------------------------------------------------------
 * array: sixteen columns sharing the read and write wordlines. Wire loads stand in for the
 * drawn array: one cell pitch of metal (about 2 um) a column on each wordline, and between
 * neighbouring read bit lines the coupling left across a VSS shield track (the layout puts a

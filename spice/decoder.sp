@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------
+* decoder.sp    4-to-16 row decoder with wordline drivers
+* ------------------------------------------------------------------------------------------
 * decoder: static 4-to-16 row decoder with read and write wordline drivers.
 * A[3:0] (A0 the LSB) are held by ctrl's low-phase latches, so the decode settles while CLK
 * is low; ENR and ENW rise only from CLK rise. Word k = A (k = 0 for A = 0000).

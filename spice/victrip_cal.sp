@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------
+* victrip_cal.sp    Calibration logic inside ngspice through d_cosim
+* ------------------------------------------------------------------------------------------
 * victrip_cal_a: the calibration logic (rtl/victrip_cal.sv) inside ngspice, through d_cosim
 * running Icarus on build/victrip_cal.vvp (`make rtl`). Inputs cross into the logic through
 * adc_bridges, outputs leave through dac_bridges into kit buffers powered from VDDD, so every

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_cal_cosim.py    Tests of meas/cal_cosim.py on generated waveforms
+# ------------------------------------------------------------------------------------------
 """meas/cal_cosim.py on generated calibration waveforms (tests/cases/cal_*.txt, written by
 tests/cases/make_wave_cases.py with the cycle sequence of rtl/victrip_cal.sv)."""
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# test_waves.py    Tests of meas/waves.py on known waveforms
+# ------------------------------------------------------------------------------------------
 """meas/waves.py on known waveforms (tests/cases, written by tests/cases/make_wave_cases.py).
 
 Each good case has an exact figure; each bad one must raise MeasureError with a reason that

@@ -1,5 +1,6 @@
-// tb_victrip_cal: self-checking Icarus bench of victrip_cal.
-//
+// -----------------------------------------------------------------------------------------
+// tb_victrip_cal.sv    Self-checking bench of victrip_cal
+// -----------------------------------------------------------------------------------------
 // A replica model passes from a chosen code upward, or never. For every pass code 0..7 and
 // for never, the bench releases rst_n between clock edges and checks, cycle by cycle, the
 // outputs against the sequence of the architecture (2 synchroniser cycles; trial k: one pre
