@@ -4,7 +4,7 @@ victrip cal_margin: calibrate the replica, then the margin of a data column read
 * ------------------------------------------------------------------------------------------
 * The replica column, one data column, ctrl's own phase generator and the decoder's wordline
 * path (the very gates that time a read in the macro) and the calibration logic in Icarus
-* through d_cosim. Edge 21 reads the data column's word 0, a stored 1 above fifteen cells
+* through d_cosim. Edge 15 reads the data column's word 0, a stored 1 above fifteen cells
 * holding 0. CLK then stays high, so PRE stays off and SAEN and the wordline stay on; half a
 * period after the edge, where the macro's output latch closes, a 60 nA sink ramps RBL down
 * at about 2 mV/ns for V_trip. meas/cal_margin.py takes the margin over that half period.
@@ -15,11 +15,20 @@ victrip cal_margin: calibrate the replica, then the margin of a data column read
 .include spice/victrip_cal.sp
 .include build/stim/cal_margin.sp
 
-VDD VDD 0 {vdd}
-VDDD VDDD 0 {vdd}
-XPH CLK CE WE READY PRE_R EVAL_R ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
+VDD    VDD    0  {vdd}
+VDDD   VDDD   0  {vdd}
+VBENCH vbench 0  {vdd}                             $ input buffers only
+
+* ---- inputs through kit buffers on a bench supply
+XBCLK clkx CLK   vbench 0 sg13g2_buf_4
+XBRST rstx RST_N vbench 0 sg13g2_buf_1
+XBCE  cex  CE    vbench 0 sg13g2_buf_1
+XBWE  wex  WE    vbench 0 sg13g2_buf_1
+
+* ---- ctrl's phase generator, the calibration logic, the replica
+XPH clkx cex wex READY PRE_R EVAL_R ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
 + PRER PREBR SAENR RWLR VDD 0 ctrl_phase
-XCAL CLK RST_N REPOUT PRE_R EVAL_R T0 T1 T2 READY CAL_FAIL VDDD 0 victrip_cal_a
+XCAL clkx rstx REPOUT PRE_R EVAL_R T0 T1 T2 READY CAL_FAIL VDDD 0 victrip_cal_a
 XREP RWLR PRER PREBR SAENR T0 T1 T2 REPOUT VDD VDD 0 replica_column
 * ---- wordline: word 0 through the decoder on ctrl's ENR, as in the macro
 XDEC 0 0 0 0 ENR ENW RWL0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -39,7 +48,9 @@ ITRIP xcol.rbl 0 PWL(0 0 {tstop-115e-9} 0 {tstop-114.9e-9} 60n)
 .csparam tramp={tstop-115e-9}
 .csparam vstop={0.4*vdd}
 
-.tran 100p {tstop} uic
+* step cap 200p and the read at edge 15, against 100p and edge 21: margin 0.2 mV apart at tt,
+* 1.7x faster (measured once at tt: CI time, Levers)
+.tran 200p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,8 +61,8 @@ set xtrtol=7
 * reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster
 option reltol=1e-3
 stop when time > $&tramp when v(sao) < $&vstop
-save v(clk) v(rst_n) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr)
+save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr)
 run
-wrdata cal_margin.txt v(clk) v(rst_n) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr)
+wrdata cal_margin.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr)
 .endc
 .end

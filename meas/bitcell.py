@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import topmeas  # noqa: E402
 import waves as W  # noqa: E402
 
 NS = 1e-9
@@ -73,8 +74,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except W.MeasureError as error:
-        print(f"bitcell: {error}", file=sys.stderr)
-        sys.exit(1)
+    topmeas.main(lambda: main(os.environ.get("SIGNOFF_DIR", ".")))

@@ -28,25 +28,37 @@ def read_level(w, vdd, t_edge, t_close, rbl="xcol.rbl", pre="pre"):
     return level, wv.value_at(w, rbl, t_half) - level, t_off
 
 
+def trip_point(w, vdd, t_ramp):
+    """V_trip: V(RBL) where SAO falls through half VDD on the ramp that starts at t_ramp."""
+    t_flip = wv.cross(w, "sao", vdd / 2, "fall", t_ramp)
+    return wv.value_at(w, "xcol.rbl", t_flip)
+
+
+def calibration_figures(cycles, code, fail):
+    wv.figure("cal_cycles", cycles)
+    wv.figure("code", code)
+    wv.figure("cal_fail", fail)
+
+
 def body():
     vdd = topmeas.supply()
     w = wv.read(topmeas.run_dir() / "cal_margin.txt")
-    for b in range(3):
-        w.vectors[f"code{b}"] = w[f"t{b}"]
+    for new, old in (("clk", "clkx"), ("rst_n", "rstx"), ("code0", "t0"), ("code1", "t1"), ("code2", "t2")):
+        w.vectors[new] = w[old]
     cycles, code, fail = topmeas.calibration(w, vdd)
     (k, op), = patterns.program("cal_margin").reads()
     t = patterns.edge(k)
+    ready = wv.cross(w, "ready", vdd / 2, "rise")
+    if ready > t - patterns.PERIOD / 2:
+        raise wv.MeasureError(f"READY rose at {ready * 1e9:.1f} ns, too late for the read at edge {k}")
     t_close = t + patterns.PERIOD / 2
     if wv.bit_at(w, "sao", t_close, vdd) != 1:
         raise wv.MeasureError("the data column did not read its stored 1 (SAO is not high when the latch closes)")
     level, injection, _ = read_level(w, vdd, t, t_close)
     t_pre = wv.cross(w, "pre", vdd / 2, "fall", t - 1e-9, t_close)
     t_rwl = wv.cross(w, "rwl0", vdd / 2, "rise", t - 1e-9, t_close)
-    t_flip = wv.cross(w, "sao", vdd / 2, "fall", t_close)
-    vtrip = wv.value_at(w, "xcol.rbl", t_flip)
-    wv.figure("cal_cycles", cycles)
-    wv.figure("code", code)
-    wv.figure("cal_fail", fail)
+    vtrip = trip_point(w, vdd, t_close)
+    calibration_figures(cycles, code, fail)
     wv.figure("level_mv", level * 1e3)
     wv.figure("vtrip_mv", vtrip * 1e3)
     wv.figure("injection_mv", injection * 1e3)

@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import topmeas  # noqa: E402
 import waves as W  # noqa: E402
 
 NS = 1e-9
@@ -83,8 +84,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except W.MeasureError as error:
-        print(f"decoder: {error}", file=sys.stderr)
-        sys.exit(1)
+    topmeas.main(lambda: main(os.environ.get("SIGNOFF_DIR", ".")))

@@ -37,11 +37,8 @@ def body():
     t = patterns.edge(k)
     t_close = t + patterns.PERIOD / 2
     level, _, _ = cal_margin.read_level(w, vrun, t, t_close)
-    t_flip = wv.cross(w, "sao", vrun / 2, "fall", t_close)
-    vtrip = wv.value_at(w, "xcol.rbl", t_flip)
-    wv.figure("cal_cycles", cycles)
-    wv.figure("code", code)
-    wv.figure("cal_fail", fail)
+    vtrip = cal_margin.trip_point(w, vrun, t_close)
+    cal_margin.calibration_figures(cycles, code, fail)
     wv.figure("vtrip_mv", vtrip * 1e3)
     wv.figure("bits_wrong", wrong)
     wv.figure("margin_after_mv", (level - vtrip) * 1e3)

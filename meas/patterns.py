@@ -10,9 +10,11 @@ EDGE0 + k * PERIOD. RST_N rises between edges 0 and 1, so edge 1 is the first ed
 calibration logic sees; a calibration of C cycles raises READY after edge C. The benches at
 the nominal corners start two cycles after the slowest calibration seen there (FIRST_ACCESS);
 those whose calibration can land anywhere (mismatch samples, a supply step) wait out the
-worst case of 20 cycles (FIRST_ACCESS_ANY). ctrl drops an access before READY, so a
-calibration slower than assumed shows as bits wrong, never as a pass. Inputs for the access at edge k change HOLD after edge
-k - 1 and stay until HOLD after edge k.
+worst case of 20 cycles (FIRST_ACCESS_ANY), except cal_margin, whose 105 runs a sign-off
+start after a calibration up to code 5 (FIRST_ACCESS_MARGIN; codes 2-3 seen over the samples).
+ctrl drops an access before READY, so a calibration slower than assumed shows as bits wrong
+or, in cal_margin, as an error, never as a pass. Inputs for the access at edge k change HOLD
+after edge k - 1 and stay until HOLD after edge k.
 
     python3 meas/patterns.py BENCH > build/stim/BENCH.sp
 """
@@ -28,6 +30,7 @@ CAL_CYCLES_MAX = 20                       # worst case (architecture, Interface 
 CAL_CYCLES_SEEN = 10                      # slowest at the five corners: code 3
 FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
+FIRST_ACCESS_MARGIN = 4 + 2 * 5 + 1       # READY after edge 4 + 2 code, up to code 5
 TRIP_RAMP_TIME = 120e-9  # cal_margin: time after the read for the trip-point ramp
 WORDS, BITS = 16, 16
 
@@ -127,7 +130,7 @@ def program(bench):
     if bench == "cal_margin":
         # calibrate, then one read of the data column's word 0 (a stored 1); CLK then stays high,
         # so PRE stays off and the wordline and SAEN stay on while the trip point is ramped for
-        return Program([r(0x0, 0x0001, "margin")], first=FIRST_ACCESS_ANY, stop_after=TRIP_RAMP_TIME,
+        return Program([r(0x0, 0x0001, "margin")], first=FIRST_ACCESS_MARGIN, stop_after=TRIP_RAMP_TIME,
                        hold_high=True)
     if bench == "drift":
         # calibrate at 1.1 vdd, the supply steps to 0.9 vdd (the deck), then a read of the data
