@@ -10,7 +10,7 @@ CONFIG := signoff/victrip.toml
 
 STIMS := mats read_access read_energy standby cal_margin drift
 
-.PHONY: all netlists rtl stim logic test typ cal signoff crossings clean
+.PHONY: all netlists rtl stim logic test typ cal signoff crossings column clean
 
 all: netlists rtl stim
 
@@ -41,6 +41,18 @@ crossings: all
 	set -o pipefail; rc=0; for c in "ss 1.32 0" "ff 1.08 70" "sf 1.32 0" "fs 1.32 70"; do set -- $$c; \
 	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
 	    --out build/signoff/crossings-$$1 | tee build/crossings/$$1.log || rc=1; done; exit $$rc
+
+# The drawn read column: Magic draws it (build/layout/*.mag, column.gds) and the LVS schematic is
+# the column's SPICE without its wire loads. `signoff run signoff/column.toml` judges it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+column: build/layout/column.gds build/layout/column.spice
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+build/layout/column.spice: spice/column.sp build/xschem/bitcell8t.spice build/xschem/sense_amp.spice
+	@mkdir -p build/layout
+	{ cat build/xschem/bitcell8t.spice build/xschem/sense_amp.spice; grep -v '^C' spice/column.sp; } > $@
 
 # What CI runs: build, the Python tests, sign-off of each configuration, the pending list.
 test: all

@@ -5,27 +5,6 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl
 # Writes build/layout/*.mag and build/layout/column.gds. Units are um on a 5 nm grid.
 
-# ---- sense amplifier devices: name  type  W  L  (um)
-# A resize is an edit of this table; the drawing follows it.
-set sa_devices {
-    MP1   p  0.15  0.7
-    MN1   n  2.0   1.0
-    MN2   n  0.15  0.7
-    MN3   n  0.6   0.4
-    MN3B  n  0.3   0.13
-    MP3   p  0.15  0.13
-    MB    n  0.15  12.0
-    MBS   n  0.15  0.5
-    ML    n  0.5   1.2
-    MS    n  0.15  0.5
-    MP4   p  0.15  0.5
-    MP5   p  0.15  0.13
-    MP6   p  0.3   0.13
-    MN6   n  0.15  0.13
-    MN7   n  0.15  0.13
-}
-foreach {name type w l} $sa_devices { set W($name) $w; set L($name) $l }
-
 # ---- column frame
 set cell_w     3.62    ;# bit-cell pitch across (column pitch)
 set cell_h     3.01    ;# bit-cell pitch along the bit lines
@@ -76,104 +55,6 @@ proc place {cell x y {orient ""}} {
 }
 
 proc via2 {x y} { cut via2 $x $y 0.20 }
-
-# Metal1 line to Metal3: via1 and via2 stacked, on a Metal2 landing narrow enough to pass
-# between the sense amplifier's Metal2 tracks
-proc stack {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    via1 $x $y
-    via2 $x $y
-    rect m2 [expr {$x - 0.105}] [expr {$y - 0.35}] [expr {$x + 0.105}] [expr {$y + 0.35}]
-}
-
-# full-width Metal1 line, widened where a via lands on it
-proc hline {y {x1 0} {x2 ""}} {
-    global cell_w
-    if {$x2 eq ""} { set x2 $cell_w }
-    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-}
-proc v1pad {x y} {
-    rect m1 [expr {$x - 0.225}] [expr {$y - 0.105}] [expr {$x + 0.225}] [expr {$y + 0.105}]
-    via1 $x $y
-}
-
-# A horizontal diffusion strip: contacts {c NAME}, gates {g NAME L W}, longer diffusion
-# before the next item {s LENGTH}. Contacts sit in 0.30 squares (more cuts where a gate is
-# wider), 0.07 from the gate's edge; two gates are 0.18 apart. Fills pos(NAME) with a
-# contact's centre or a gate's {x1 x2 W}.
-proc strip {type x0 yc items} {
-    global pos
-    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set dc   [expr {$type eq "n" ? "ndc" : "pdc"}]
-    set x $x0; set prev ""; set extra 0; set els {}
-    foreach it $items {
-        switch [lindex $it 0] {
-            s { set extra [expr {$extra + [lindex $it 1]}] }
-            c {
-                if {$prev eq "g"} { set x [expr {$x + 0.07 + $extra}] }
-                lappend els [list c [lindex $it 1] $x [expr {$x + 0.30}] 0]
-                set x [expr {$x + 0.30}]; set prev c; set extra 0
-            }
-            g {
-                lassign $it k name l w
-                set gap [expr {$prev eq "g" ? 0.18 : 0.07}]
-                set x [expr {$x + $gap + $extra}]
-                lappend els [list g $name $x [expr {$x + $l}] $w]
-                set x [expr {$x + $l}]; set prev g; set extra 0
-            }
-        }
-    }
-    set n [llength $els]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $els $i] k name x1 x2 w
-        if {$k eq "g"} {
-            rect $diff $x1 [expr {$yc - $w / 2}] $x2 [expr {$yc + $w / 2}]
-            rect poly  $x1 [expr {$yc - $w / 2 - 0.18}] $x2 [expr {$yc + $w / 2 + 0.18}]
-            set pos($name) [list $x1 $x2 $w]
-        }
-        if {$i + 1 < $n} {
-            lassign [lindex $els [expr {$i + 1}]] k2 name2 a1 a2 w2
-            if {$k eq "g" && $k2 eq "g"} {
-                set wn [expr {min($w, $w2)}]
-                rect $diff $x2 [expr {$yc - $wn / 2}] $a1 [expr {$yc + $wn / 2}]
-                if {$w > $w2} { rect $diff $x2 [expr {$yc - $w / 2}] [expr {$a1 - 0.07}] [expr {$yc + $w / 2}] }
-                if {$w2 > $w} { rect $diff [expr {$x2 + 0.07}] [expr {$yc - $w2 / 2}] $a1 [expr {$yc + $w2 / 2}] }
-            } elseif {$k eq "g"} {
-                rect $diff $x2 [expr {$yc - $w / 2}] $a1 [expr {$yc + $w / 2}]
-            } elseif {$k2 eq "g"} {
-                rect $diff $x2 [expr {$yc - $w2 / 2}] $a1 [expr {$yc + $w2 / 2}]
-            }
-        }
-    }
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $els $i] k name x1 x2 w
-        if {$k ne "c"} continue
-        set wc 0.30
-        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
-            if {$j >= 0 && $j < $n && [lindex $els $j 0] eq "g"} { set wc [expr {max($wc, [lindex $els $j 4])}] }
-        }
-        rect $diff $x1 [expr {$yc - $wc / 2}] $x2 [expr {$yc + $wc / 2}]
-        set cuts [expr {max(1, int(($wc - 0.14 + 0.18) / 0.34 + 1e-6))}]
-        set xc [expr {($x1 + $x2) / 2}]
-        set y0 [expr {$yc - ($cuts - 1) * 0.17}]
-        for {set m 0} {$m < $cuts} {incr m} { cut $dc $xc [expr {$y0 + $m * 0.34}] }
-        rect m1 $x1 [expr {$y0 - 0.15}] $x2 [expr {$y0 + ($cuts - 1) * 0.34 + 0.15}]
-        set pos($name) $xc
-    }
-}
-
-# poly contact on a gate at x xp (default its centre) and y yp, above or below its strip
-proc gate_contact {gate yc yp {xp ""}} {
-    global pos
-    lassign $pos($gate) x1 x2 w
-    if {$xp eq ""} { set xp [expr {($x1 + $x2) / 2}] }
-    set yb [expr {$yp > $yc ? $yc + $w / 2 : $yc - $w / 2}]
-    rect poly $x1 [expr {min($yb, $yp)}] $x2 [expr {max($yb, $yp)}]
-    rect poly [expr {$xp - 0.15}] [expr {$yp - 0.15}] [expr {$xp + 0.15}] [expr {$yp + 0.15}]
-    rect poly [expr {min($x1, $xp)}] [expr {$yp - 0.15}] [expr {max($x2, $xp)}] [expr {$yp + 0.15}]
-    cut pc $xp $yp
-    return $yp
-}
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -297,208 +178,253 @@ save array16
 # ------------------------------------------------------------------------------------------
 # Sense amplifier, drawn downward from the array's lower tie row (y = 0)
 # ------------------------------------------------------------------------------------------
-# Metal2 tracks in the amplifier (centres)
-set s_vss   0.30    ;# also Metal3, up to the array's VSS
-set s_vdd   0.74
-set s_trim  {0.73 1.16 1.59}
-set s_sao   1.28
-set s_rbl   1.72
-set s_pre   2.15    ;# Metal3
-set s_x     2.62
-set s_preb  3.05    ;# Metal3
-set leg_pitch 1.23
-set leg_order {2 1 2 0 2 1 2}   ;# trim legs 1:2:4, common centroid, dummy at each end
+# The kit's own devices (magic::gencell), each turned so that its gate runs along the
+# column: drain contact on top, source below, gate contact to the right. Metal1 stays
+# inside a device and its stubs, Metal2 runs across to the tracks, Metal3 runs down.
+
+# Metal3 tracks (centres); the legs and the stages below share three of them
+set t_vdd   0.25    ;# VDDSA
+set t_trim0 0.825   ;# legs: TRIM0
+set t_x     0.825   ;# below the legs: X
+set t_vss   1.40
+set t_rbl   1.905
+set t_trim1 2.41
+set t_sao   2.41
+set t_trim2 2.92
+set t_preb  2.92
+set t_pre   3.42
+
+# a kit device with its lower left corner at x y, turned a quarter clockwise
+proc dev {name type w l x y} {
+    box 0 60um 0 60um
+    magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l $l nf 1 m 1 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    clockwise 90
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    select clear
+}
+# height of a turned device
+proc dev_h {type w l} {
+    return [expr {$type eq "n" ? $l + 0.74 : $l + 1.36}]
+}
+proc term {name t} {
+    goto $name/$t
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# via1 with its Metal1 pad (0.30 x 0.22) and a Metal2 landing
+proc v1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+}
+# via2 onto a Metal3 track
+proc v2 {x y} {
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    via2 $x $y
+    rect m3 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+}
+# Metal2 line at y from x1 to x2
+proc h2 {y x1 x2} {
+    set a [expr {min($x1, $x2) - 0.15}]
+    set b [expr {max($x1, $x2) + 0.15}]
+    if {$b - $a < 0.66} { set a [expr {$b - 0.66}] }   ;# Metal2 area
+    rect m2 $a [expr {$y - 0.11}] $b [expr {$y + 0.11}]
+}
+# Metal3 track from y1 to y2
+proc t3 {x y1 y2} {
+    rect m3 [expr {$x - 0.11}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.11}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# contact stub up (drain) or down (source) by 0.30 to a via1; returns the via's centre
+proc stub {name t {dy 0.30}} {
+    lassign [term $name $t] x y
+    set yv [expr {$t eq "D" ? $y + $dy : $y - $dy}]
+    rect m1 [expr {$x - 0.15}] [expr {min($y, $yv)}] [expr {$x + 0.15}] [expr {max($y, $yv)}]
+    v1 $x $yv
+    return [list $x $yv]
+}
+# gate arm to the right by dx (0 puts the via on the gate contact's own strip)
+proc arm {name {dx 0.45} {dy 0}} {
+    lassign [term $name G] x y
+    set y [expr {$y + $dy}]
+    if {$dx > 0} { rect m1 $x [expr {$y - 0.08}] [expr {$x + $dx}] [expr {$y + 0.08}] }
+    v1 [expr {$x + $dx}] $y
+    return [list [expr {$x + $dx}] $y]
+}
+# a terminal to its net's Metal3 track
+proc to_track {p xt} {
+    lassign $p x y
+    h2 $y $x $xt
+    v2 $xt $y
+}
+# drain of the lower device to the source of the upper one, in Metal1
+proc chain {upper lower} {
+    lassign [term $upper S] x1 y1
+    lassign [term $lower D] x2 y2
+    # the jog runs along the upper contact, clear of the lower device's gate strip
+    rect m1 [expr {min($x1, $x2) - 0.08}] [expr {$y1 - 0.29}] [expr {max($x1, $x2) + 0.08}] $y1
+    rect m1 [expr {$x2 - 0.08}] $y2 [expr {$x2 + 0.08}] $y1
+}
 
 load sense_amp -force
 
-# ---- trim legs: VDD | ML (TRIMk) | N | MS (PRE) | RBL
-set nrow [expr {[llength $leg_order] + 2}]
-for {set k 0} {$k < $nrow} {incr k} {
-    set yc [expr {-0.80 - $leg_pitch * $k}]
-    set leg_y($k) $yc
-    if {$k == 0 || $k == $nrow - 1} {
-        # dummy: the legs' poly without diffusion, tied to VSS at the top
-        set x1 [expr {0.52}]
-        rect poly $x1 [expr {$yc - $W(ML) / 2 - 0.18}] [expr {$x1 + $L(ML)}] [expr {$yc + $W(ML) / 2 + 0.18}]
+# ---- trim legs: VDDSA | ML (TRIMk) | N | MS (PRE) | RBL, turned, two a row
+# Units 1:2:4 on a 4 x 2 grid about one centre; the eighth place is a dummy on VSS.
+set leg_w      0.5
+set leg_l      1.2
+set sw_w       0.15
+set sw_l       0.5
+set leg_x      {0.105 1.50}
+set leg_pitch  4.30
+set y_legs     -2.33
+set leg_grid   {{2 1} {0 2} {2 d} {1 2}}
+set trim_track [list $t_trim0 $t_trim1 $t_trim2]
+set unit_count {0 0 0}
+
+for {set r 0} {$r < 4} {incr r} {
+    set ytop [expr {$y_legs - $r * $leg_pitch}]
+    set vdd_x {}
+    for {set c 0} {$c < 2} {incr c} {
+        set x   [lindex $leg_x $c]
+        set bit [lindex $leg_grid $r $c]
+        if {$bit eq "d"} { set ml MLD } else { set ml ML$bit[lindex $unit_count $bit] }
+        dev $ml n $leg_w $leg_l $x [expr {$ytop - [dev_h n $leg_w $leg_l]}]
+        set g_dy [expr {$c == 0 ? -0.25 : 0.25}]
+        if {$bit eq "d"} {
+            # dummy: drain, gate and source on VSS
+            to_track [stub $ml D] $t_vss
+            to_track [arm $ml 0.45 0.25] $t_vss
+            to_track [stub $ml S] $t_vss
+            continue
+        }
+        set ms MS$bit[lindex $unit_count $bit]
+        lset unit_count $bit [expr {[lindex $unit_count $bit] + 1}]
+        set yms [expr {$ytop - [dev_h n $leg_w $leg_l] - 0.30 - [dev_h n $sw_w $sw_l]}]
+        dev $ms n $sw_w $sw_l [expr {$x + 0.175}] $yms
+        chain $ml $ms
+        lappend vdd_x [lindex [stub $ml D] 0]
+        to_track [arm $ml 0.45 $g_dy] [lindex $trim_track $bit]
+        set pre [arm $ms 0]
+        set rbl [stub $ms S]
+    }
+    # one Metal2 line each for VDDSA, PRE and RBL across the row
+    set y_vdd [expr {$ytop + 0.15}]
+    h2 $y_vdd $t_vdd [lindex $vdd_x end]
+    v2 $t_vdd $y_vdd
+    set y_pre [lindex $pre 1]
+    h2 $y_pre [expr {[lindex $leg_x 0] + 0.735}] $t_pre
+    v2 $t_pre $y_pre
+    set y_rbl [lindex $rbl 1]
+    h2 $y_rbl [expr {[lindex $leg_x 0] + 0.43}] [expr {max([lindex $rbl 0], $t_rbl)}]
+    v2 $t_rbl $y_rbl
+    set row_vdd($r) $y_vdd
+}
+set y_legs_end [expr {$y_rbl - 0.45}]   ;# first Metal2 line below the legs
+
+# ---- base precharge, turned, right of the legs: RBL | MBS (PRE) | NB | MB (VDD) | VDDSA
+set x_lane 2.80
+set y_lane [expr {$y_legs + 1.68}]
+dev MBS n 0.15 0.5 $x_lane [expr {$y_lane - [dev_h n 0.15 0.5]}]
+dev MB  n 0.15 12  $x_lane [expr {$y_lane - [dev_h n 0.15 0.5] - 0.30 - [dev_h n 0.15 12]}]
+chain MBS MB
+set p [stub MBS D]
+h2 [lindex $p 1] $t_rbl [lindex $p 0]
+v2 $t_rbl [lindex $p 1]
+set y_rbl_top [lindex $p 1]
+to_track [arm MBS 0] $t_pre
+# MB's source and gate on the VDDSA lines of the legs' rows
+set p [stub MB S]
+h2 [lindex $p 1] $t_vdd [lindex $p 0]
+lassign [term MB G] xg yg
+rect m1 [expr {$xg - 0.08}] [expr {$row_vdd(1) - 0.11}] [expr {$xg + 0.08}] [expr {$row_vdd(1) + 0.11}]
+v1 $xg $row_vdd(1)
+h2 $row_vdd(1) $t_vdd $xg
+
+# ---- stages below the legs, one device a row
+# name type W L net-of-drain net-of-gate net-of-source; "-" joins the next device
+set stages {
+    MN3B n 0.3  0.13 X   PRE  RBL
+    MN3  n 0.6  0.4  X   PRE  RBL
+    MN1  n 2.0  1.0  X   RBL  -
+    MN2  n 0.15 0.7  -   SAEN VSS
+    MN6  n 0.15 0.13 SAO X    -
+    MN7  n 0.15 0.13 -   PREB VSS
+    tap  p 0    0    -   -    -
+    MP1  p 0.15 0.7  X   RBL  VDDSA
+    MP3  p 0.15 0.13 X   PREB RBL
+    MP4  p 0.15 0.5  X   SAO  -
+    MP5  p 0.15 0.13 -   PRE  VDDSA
+    MP6  p 0.3  0.13 SAO X    VDDSA
+}
+array set track [list X $t_x PRE $t_pre RBL $t_rbl VSS $t_vss SAO $t_sao PREB $t_preb VDDSA $t_vdd]
+set x_dev 0.55
+set y [expr {$y_legs_end - 0.30}]     ;# next drain contact
+set prev ""
+foreach {name type w l dn gn sn} $stages {
+    if {$name eq "tap"} {
+        # substrate tie on VSS, then the N-well of the PMOS stages with its tie on VDDSA
+        set yt [expr {$y - 0.2}]
+        rect psd 0.24 [expr {$yt - 0.15}] 3.38 [expr {$yt + 0.15}]
+        for {set x 0.45} {$x < 3.2} {set x [expr {$x + 0.34}]} { cut psc $x $yt }
+        rect m1 0.10 [expr {$yt - 0.13}] 3.52 [expr {$yt + 0.13}]
+        via1 $t_vss $yt; v2 $t_vss $yt; h2 $yt $t_vss $t_vss
+        set yn [expr {$yt - 1.2}]
+        set nw_top [expr {$yn + 0.5}]
+        rect nsd 0.24 [expr {$yn - 0.15}] 3.38 [expr {$yn + 0.15}]
+        for {set x 0.45} {$x < 3.2} {set x [expr {$x + 0.34}]} { cut nsc $x $yn }
+        rect m1 0.10 [expr {$yn - 0.13}] 3.52 [expr {$yn + 0.13}]
+        via1 $t_vdd $yn; v2 $t_vdd $yn; h2 $yn $t_vdd [expr {$t_vdd + 0.36}]
+        set y [expr {$yn - 1.0}]
+        set prev ""
         continue
     }
-    strip n 0.15 $yc [list {c VDDL} [list g ML$k $L(ML) $W(ML)] [list g MS$k $L(MS) $W(MS)] {c RBLL}]
-    set bit [lindex $leg_order [expr {$k - 1}]]
-    set yp [expr {$yc + $W(ML) / 2 + 0.22}]
-    gate_contact ML$k $yc $yp
-    hline $yp
-    v1pad [lindex $s_trim $bit] $yp
-    lappend trim_y($bit) $yp
-    v1pad $pos(VDDL) $yc
-    v1pad $pos(RBLL) $yc
-    set leg_vdd $pos(VDDL)
-    set leg_rbl $pos(RBLL)
+    set h [dev_h $type $w $l]
+    # place by the drain contact: it sits 0.15 (NMOS) or 0.46 (PMOS, well included) under the top
+    set inset [expr {$type eq "n" ? 0.15 : 0.46}]
+    dev $name $type $w $l $x_dev [expr {$y + $inset - $h}]
+    if {$prev ne ""} { chain $prev $name }
+    if {$dn ne "-"} { to_track [stub $name D] $track($dn) }
+    if {$gn eq "SAEN"} {
+        set saen [arm $name 0.45]
+        h2 [lindex $saen 1] [lindex $saen 0] [expr {[lindex $saen 0] + 0.36}]
+    } else {
+        to_track [arm $name 0.45] $track($gn)
+    }
+    lassign [term $name S] xs ys
+    if {$sn ne "-"} {
+        to_track [stub $name S] $track($sn)
+        set y [expr {$ys - 1.10}]
+        set prev ""
+    } else {
+        set y [expr {$ys - 0.45 - 0.30}]
+        set prev $name
+    }
 }
-lassign $pos(MS1) pre_x1 pre_x2
-set first $leg_y(1)
-set last  $leg_y([expr {$nrow - 2}])
+set sa_bottom [expr {$y + 0.3}]
+rect nwell 0 $sa_bottom $cell_w $nw_top
 
-# top dummy to the tie row's VSS rail
-set yd [expr {$leg_y(0) + $W(ML) / 2 + 0.22}]
-set xd [expr {0.52 + $L(ML) / 2}]
-rect poly [expr {$xd - 0.15}] [expr {$yd - 0.15}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
-rect poly [expr {$xd - 0.065}] [expr {$leg_y(0)}] [expr {$xd + 0.065}] $yd
-cut  pc   $xd $yd
-rect m1   [expr {$xd - 0.15}] [expr {$yd - 0.08}] [expr {$xd + 0.15}] 0.02
+# ---- Metal3 tracks
+t3 $t_vdd   $row_vdd(0) $sa_bottom
+t3 $t_vss   -0.35 $sa_bottom
+t3 $t_rbl   $y_rbl_top $sa_bottom
+t3 $t_pre   -1.27 $sa_bottom
+set y_trim_end [expr {$y_legs_end + 0.75}]
+t3 $t_trim0 $row_vdd(0) $y_trim_end
+t3 $t_trim1 $row_vdd(0) $y_trim_end
+t3 $t_trim2 $row_vdd(0) $y_trim_end
+t3 $t_x     $y_legs_end $sa_bottom
+t3 $t_sao   $y_legs_end $sa_bottom
+t3 $t_preb  $y_legs_end $sa_bottom
 
-# leg tracks
-for {set bit 0} {$bit < 3} {incr bit} {
-    set ys [lsort -real $trim_y($bit)]
-    set x [lindex $s_trim $bit]
-    rect m2 [expr {$x - 0.11}] [expr {[lindex $ys 0] - 0.35}] [expr {$x + 0.11}] [expr {[lindex $ys end] + 0.35}]
-}
-rect m2 [expr {$leg_vdd - 0.11}] [expr {$first + 0.15}] [expr {$leg_vdd + 0.11}] [expr {$last - 0.15}]
-
-# PRE line through every MS gate, down to its contact under the last dummy
-set y_pre1 [expr {$leg_y([expr {$nrow - 1}]) - $W(ML) / 2 - 0.18 - 0.23}]
-rect poly $pre_x1 [expr {$y_pre1 - 0.15}] $pre_x2 [expr {$leg_y(0) + $W(ML) / 2 + 0.18}]
-cut  pc   [expr {($pre_x1 + $pre_x2) / 2}] $y_pre1
-hline $y_pre1
-stack $s_pre $y_pre1
-
-# ---- base precharge, vertical on the right: RBL | MBS (PRE) | NB | MB (gate VDD) | VDD
-set xb 3.20
-set w2 [expr {$W(MB) / 2}]
-set yr -0.80                                     ;# RBL contact
-rect ndiff [expr {$xb - 0.15}] [expr {$yr - 0.15}] [expr {$xb + 0.15}] [expr {$yr + 0.15}]
-cut  ndc   $xb $yr
-rect m1    2.395 [expr {$yr - 0.15}] [expr {$xb + 0.15}] [expr {$yr + 0.15}]
-set ys1 [expr {$yr - 0.22}]
-set ys2 [expr {$ys1 - $L(MBS)}]
-set yb1 [expr {$ys2 - 0.18}]
-set yb2 [expr {$yb1 - $L(MB)}]
-set yv  [expr {$yb2 - 0.22}]                     ;# VDD contact
-rect ndiff [expr {$xb - $w2}] $yv [expr {$xb + $w2}] [expr {$yr - 0.15}]
-rect ndiff [expr {$xb - 0.15}] [expr {$yv - 0.15}] [expr {$xb + 0.15}] [expr {$yv + 0.15}]
-cut  ndc   $xb $yv
-rect poly  [expr {$xb - $w2 - 0.18}] $ys2 [expr {$xb + $w2 + 0.18}] $ys1   ;# MBS
-rect poly  $pre_x1 $ys2 [expr {$xb - $w2 - 0.18}] $ys1                    ;# to the PRE line
-rect poly  [expr {$xb - $w2 - 0.18}] $yb2 [expr {$xb + $w2 + 0.18}] $yb1   ;# MB
-set ygb [expr {$yv + 0.46}]
-rect poly  2.755 [expr {$ygb - 0.15}] [expr {$xb - $w2}] [expr {$ygb + 0.15}]
-cut  pc    2.905 $ygb
-rect m1    2.805 [expr {$yv - 0.15}] 3.005 [expr {$ygb + 0.13}]
-set y_vddsa $yv
-hline $y_vddsa
-rect m1 0 [expr {$yv - 0.15}] $cell_w [expr {$yv + 0.15}]                 ;# VDDSA rail
-v1pad $leg_vdd $y_vddsa
-v1pad $s_vdd $y_vddsa
-rect m2 [expr {$leg_vdd - 0.11}] [expr {$last - 0.15}] [expr {$leg_vdd + 0.11}] $y_vddsa
-
-# ---- transfer gates: RBL | MN3B (PRE) | X over RBL | MN3 (PRE) | X
-set yA2 [expr {$y_pre1 - 0.105 - 0.18 - 0.15}]
-strip n [expr {$s_rbl - 0.15}] $yA2 [list {c RBLA2} [list s [expr {max(0, 0.46 - $L(MN3B))}]] [list g MN3B $L(MN3B) $W(MN3B)] {c XA2}]
-# MN3B's gate end reaches the PRE line's contact pad
-set yA [expr {$yA2 - $W(MN3B) / 2 - 0.43 - $W(MN3) / 2}]
-strip n [expr {$s_rbl - 0.15}] $yA [list {c RBLA} [list s [expr {max(0, 0.46 - $L(MN3))}]] [list g MN3 $L(MN3) $W(MN3)] {c XA}]
-rect poly [lindex $pos(MN3B) 0] [expr {$yA + $W(MN3) / 2}] [lindex $pos(MN3B) 1] [expr {$yA2 - $W(MN3B) / 2}]
-foreach y [list $yA2 $yA] { via1 $s_rbl $y; via1 $s_x $y }
-
-# ---- input inverter pull-down: VSS | MN2 (SAEN) | NS | MN1 (RBL) | X
-set yB [expr {$y_vddsa - 0.15 - 0.18 - 0.105 - 0.08 - $W(MN1) / 2 - 0.22}]
-strip n 0.15 $yB [list {c VSSB} [list g MN2 $L(MN2) $W(MN2)] [list g MN1 $L(MN1) $W(MN1)] [list s [expr {max(0, 1.0 - $L(MN1))}]] {c XB}]
-set yp [expr {$yB + $W(MN1) / 2 + 0.22}]
-gate_contact MN1 $yB $yp $s_rbl
-v1pad $s_rbl $yp
-set y_saen [expr {$yB - $W(MN1) / 2 - 0.30}]
-gate_contact MN2 $yB $y_saen
-hline $y_saen
-via1 $s_x $yB
-stack $s_vss $yB
-
-# ---- output pull-down: VSS | MN7 (PREB) | NS6 | MN6 (X) | SAO
-set y_xj [expr {$y_saen - 0.15 - 0.18 - 0.15}]     ;# clear of SAEN's poly pad
-set yC [expr {$y_xj - 0.105 - 0.18 - 0.15}]
-strip n 0.15 $yC [list {c VSSC} [list g MN7 $L(MN7) $W(MN7)] [list g MN6 $L(MN6) $W(MN6)] [list s [expr {max(0, 0.26 - $L(MN6))}]] {c SAOC}]
-gate_contact MN6 $yC $y_xj [expr {[lindex $pos(MN6) 0] + 0.15}]
-rect m1 [expr {[lindex $pos(MN6) 0] - 0.1}] [expr {$y_xj - 0.08}] $s_x [expr {$y_xj + 0.08}]
-v1pad $s_x $y_xj
-set y_preb1 [expr {$yC - 0.15 - 0.18 - 0.08}]
-gate_contact MN7 $yC $y_preb1 [expr {[lindex $pos(MN7) 1] - 0.15}]
-hline $y_preb1
-stack $s_preb $y_preb1
-via1 $s_sao $yC
-stack $s_vss $yC
-
-# ---- N-well tie on VDDSA
-set nw_top [expr {$yC - 0.15 - 0.31}]
-set yt [expr {$nw_top - 0.24 - 0.15}]
-rect nsd 0.30 [expr {$yt - 0.15}] 3.32 [expr {$yt + 0.15}]
-for {set x 0.45} {$x < 3.2} {set x [expr {$x + 0.34}]} { cut nsc $x $yt }
-rect m1 0 [expr {$yt - 0.13}] $cell_w [expr {$yt + 0.13}]
-v1pad $s_vdd $yt
-
-# ---- feedback and input pull-up: RBL | MP3 (PREB) | X
-set yD [expr {$yt - 0.15 - 0.33 - 0.15}]
-strip p [expr {$s_rbl - 0.15}] $yD [list {c RBLD} [list s [expr {max(0, 0.46 - $L(MP3))}]] [list g MP3 $L(MP3) $W(MP3)] {c XD}]
-set y_preb2 [expr {$yD - 0.15 - 0.18 - 0.08}]
-gate_contact MP3 $yD $y_preb2
-hline $y_preb2
-stack $s_preb $y_preb2
-via1 $s_rbl $yD
-via1 $s_x $yD
-
-# ---- VDD | MP1 (RBL) | X
-set yp [expr {$y_preb2 - 0.08 - 0.18 - 0.105}]
-set yE [expr {$yp - 0.37}]
-strip p [expr {$s_vdd - 0.15}] $yE [list {c VDDE} [list s [expr {max(0, 1.44 - $L(MP1))}]] [list g MP1 $L(MP1) $W(MP1)] {c XE}]
-gate_contact MP1 $yE $yp $s_rbl
-v1pad $s_rbl $yp
-via1 $s_vdd $yE
-via1 $s_x $yE
-
-# ---- VDD | MP5 (PRE) | F | MP4 (SAO) | X
-set yp [expr {$yE - 0.15 - 0.18 - 0.105}]
-set yF [expr {$yp - 0.37}]
-strip p [expr {$s_vdd - 0.15}] $yF [list {c VDDF} [list g MP5 $L(MP5) $W(MP5)] [list g MP4 $L(MP4) $W(MP4)] [list s [expr {max(0, 1.26 - $L(MP5) - $L(MP4))}]] {c XF}]
-gate_contact MP4 $yF $yp [expr {[lindex $pos(MP5) 1] + 0.33}]
-v1pad $s_sao $yp
-rect m1 [expr {$s_sao - 0.15}] [expr {$yp - 0.105}] [expr {[lindex $pos(MP5) 1] + 0.48}] [expr {$yp + 0.105}]
-set y_pre2 [expr {$yF - 0.15 - 0.18 - 0.08}]
-gate_contact MP5 $yF $y_pre2 [expr {[lindex $pos(MP5) 1] - 0.15}]
-hline $y_pre2
-stack $s_pre $y_pre2
-via1 $s_vdd $yF
-via1 $s_x $yF
-
-# ---- output pull-up: VDD | MP6 (X) | SAO
-set yG [expr {$y_pre2 - 0.08 - 0.18 - 0.15}]
-strip p [expr {$s_vdd - 0.15}] $yG [list {c VDDG} [list g MP6 $L(MP6) $W(MP6)] [list s [expr {max(0, 0.13 - $L(MP6))}]] {c SAOG}]
-set y_xj2 [expr {$yG - 0.15 - 0.18 - 0.105}]
-gate_contact MP6 $yG $y_xj2
-rect m1 [expr {[lindex $pos(MP6) 0] - 0.1}] [expr {$y_xj2 - 0.08}] $s_x [expr {$y_xj2 + 0.08}]
-v1pad $s_x $y_xj2
-via1 $s_vdd $yG
-via1 $s_sao $yG
-set sa_bottom [expr {$y_xj2 - 0.6}]
-rect nwell 0 [expr {$y_xj2 - 0.4}] $cell_w $nw_top
-
-# ---- tracks
-rect m2 [expr {$s_rbl - 0.11}] [expr {$yE + 0.37 - 0.105}] [expr {$s_rbl + 0.11}] [expr {$last - 1.0}]
-rect m2 [expr {$s_rbl - 0.11}] [expr {$last - 1.22}] [expr {$leg_rbl + 0.11}] [expr {$last - 1.0}]
-rect m2 [expr {$leg_rbl - 0.11}] [expr {$last - 1.22}] [expr {$leg_rbl + 0.11}] $yr
-rect m2 [expr {$s_x - 0.11}] $y_xj2 [expr {$s_x + 0.11}] $yA2
-rect m2 [expr {$s_vdd - 0.11}] $yG [expr {$s_vdd + 0.11}] $y_vddsa
-rect m2 [expr {$s_sao - 0.11}] $sa_bottom [expr {$s_sao + 0.11}] $yC
-rect m2 [expr {$s_vss - 0.11}] $yC [expr {$s_vss + 0.11}] $yB
-rect m3 [expr {$s_vss - 0.11}] [expr {$yC - 0.15}] [expr {$s_vss + 0.11}] -0.17
-rect m3 [expr {$s_pre - 0.11}] [expr {$y_pre2 - 0.15}] [expr {$s_pre + 0.11}] [expr {$y_pre1 + 0.15}]
-rect m3 [expr {$s_preb - 0.11}] [expr {$y_preb2 - 0.15}] [expr {$s_preb + 0.11}] [expr {$y_preb1 + 0.15}]
-
-# RBL and VSS from the array: jogs under its lower tie row
-via1 $leg_rbl $yr
-rect m2 [expr {$x_rbl - 0.11}] [expr {$yr - 0.16}] [expr {$leg_rbl + 0.11}] [expr {$yr + 0.16}]
-rect m2 [expr {$x_rbl - 0.11}] [expr {$yr - 0.16}] [expr {$x_rbl + 0.11}] 0
-rect m2 [expr {$s_vss - 0.15}] -0.43 [expr {$x_vssa + 0.11}] -0.21
-rect m2 [expr {$x_vssa - 0.11}] -0.43 [expr {$x_vssa + 0.11}] 0
-via2 $s_vss -0.32
+# RBL and VSS up to the array's Metal2 tracks
+rect m2 [expr {$x_rbl - 0.11}] $y_rbl_top [expr {$x_rbl + 0.11}] 0
+rect m2 [expr {$x_vssa - 0.11}] -0.50 [expr {$x_vssa + 0.11}] 0
+via2 $x_vssa -0.35
 save sense_amp
-
 # ------------------------------------------------------------------------------------------
 # Column: array over the sense amplifier, ports labelled on metal
 # ------------------------------------------------------------------------------------------
@@ -523,3 +449,22 @@ foreach {name x} [list WBL $x_wbl WBLB $x_wblb VDD $x_vdd] {
     pin $name m2 [expr {$x - $trk_w / 2}] [expr {$yt - 0.5}] [expr {$x + $trk_w / 2}] $yt
 }
 pin VSS m2 [expr {$x_vssa - $trk_w / 2}] [expr {$yt - 0.5}] [expr {$x_vssa + $trk_w / 2}] $yt
+
+# sense amplifier under the array
+place sense_amp 0 0
+foreach {name x} [list VDDSA $t_vdd VSS $t_vss SAO $t_sao PRE $t_pre PREB $t_preb] {
+    pin $name m3 [expr {$x - 0.11}] [expr {$sa_bottom - 0.15}] [expr {$x + 0.11}] [expr {$sa_bottom + 0.35}]
+}
+foreach {name x} [list TRIM0 $t_trim0 TRIM1 $t_trim1 TRIM2 $t_trim2] {
+    set yb [expr {$y_trim_end - 0.15}]
+    pin $name m3 [expr {$x - 0.11}] $yb [expr {$x + 0.11}] [expr {$yb + 0.5}]
+}
+lassign $saen xs ys
+pin SAEN m2 [expr {$xs - 0.15}] [expr {$ys - 0.11}] [expr {$xs + 0.51}] [expr {$ys + 0.11}]
+# the read bit line, named for probes and for the coupling extraction
+rect m2 [expr {$x_rbl - 0.11}] -0.3 [expr {$x_rbl + 0.11}] 0
+label RBL c m2
+save column
+writeall force
+gds write column.gds
+quit -noprompt
