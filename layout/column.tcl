@@ -189,9 +189,9 @@ set t_x     0.825   ;# below the legs: X
 set t_vss   1.40
 set t_rbl   1.905
 set t_trim1 2.41
-set t_sao   2.41
+set t_preb  2.41    ;# quiet while reading: beside RBL rather than SAO
 set t_trim2 2.92
-set t_preb  2.92
+set t_sao   2.92
 set t_pre   3.42
 
 # a kit device with its lower left corner at x y, turned a quarter clockwise
@@ -257,9 +257,11 @@ proc arm {name {dx 0.45} {dy 0}} {
 }
 # a terminal to its net's Metal3 track
 proc to_track {p xt} {
+    global lowest
     lassign $p x y
     h2 $y $x $xt
     v2 $xt $y
+    if {![info exists lowest($xt)] || $y < $lowest($xt)} { set lowest($xt) $y }
 }
 # drain of the lower device to the source of the upper one, in Metal1
 proc chain {upper lower} {
@@ -410,15 +412,16 @@ rect nwell 0 $sa_bottom $cell_w $nw_top
 # ---- Metal3 tracks
 t3 $t_vdd   $row_vdd(0) $sa_bottom
 t3 $t_vss   -0.35 $sa_bottom
-t3 $t_rbl   $y_rbl_top $sa_bottom
-t3 $t_pre   -1.27 $sa_bottom
+# RBL, PRE and PREB stop at their last device, the others run on to the ports
+t3 $t_rbl   $y_rbl_top $lowest($t_rbl)
+t3 $t_pre   -1.27 $lowest($t_pre)
 set y_trim_end [expr {$y_legs_end + 0.75}]
 t3 $t_trim0 $row_vdd(0) $y_trim_end
 t3 $t_trim1 $row_vdd(0) $y_trim_end
 t3 $t_trim2 $row_vdd(0) $y_trim_end
 t3 $t_x     $y_legs_end $sa_bottom
 t3 $t_sao   $y_legs_end $sa_bottom
-t3 $t_preb  $y_legs_end $sa_bottom
+t3 $t_preb  $y_legs_end $lowest($t_preb)
 
 # RBL and VSS up to the array's Metal2 tracks
 rect m2 [expr {$x_rbl - 0.11}] $y_rbl_top [expr {$x_rbl + 0.11}] 0
@@ -452,8 +455,11 @@ pin VSS m2 [expr {$x_vssa - $trk_w / 2}] [expr {$yt - 0.5}] [expr {$x_vssa + $tr
 
 # sense amplifier under the array
 place sense_amp 0 0
-foreach {name x} [list VDDSA $t_vdd VSS $t_vss SAO $t_sao PRE $t_pre PREB $t_preb] {
+foreach {name x} [list VDDSA $t_vdd VSS $t_vss SAO $t_sao] {
     pin $name m3 [expr {$x - 0.11}] [expr {$sa_bottom - 0.15}] [expr {$x + 0.11}] [expr {$sa_bottom + 0.35}]
+}
+foreach {name x} [list PRE $t_pre PREB $t_preb] {
+    pin $name m3 [expr {$x - 0.11}] [expr {$lowest($x) - 0.15}] [expr {$x + 0.11}] [expr {$lowest($x) + 0.35}]
 }
 foreach {name x} [list TRIM0 $t_trim0 TRIM1 $t_trim1 TRIM2 $t_trim2] {
     set yb [expr {$y_trim_end - 0.15}]
