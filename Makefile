@@ -44,18 +44,20 @@ crossings: all
 
 # The drawn read column: Magic draws it (build/layout/*.mag, column.gds) and the LVS schematic is
 # the column's SPICE without its wire loads. `signoff run signoff/column.toml` judges it.
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 column: build/layout/column.gds build/layout/column.spice
 build/layout/column.gds: layout/column.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+	$(PYTHON_EXE) layout/check_rules.py $@
 build/layout/column.spice: spice/column.sp build/xschem/bitcell8t.spice build/xschem/sense_amp.spice
 	@mkdir -p build/layout
 	{ cat build/xschem/bitcell8t.spice build/xschem/sense_amp.spice; grep -v '^C' spice/column.sp; } > $@
 
 # What CI runs: build, the Python tests, sign-off of each configuration, the pending list.
-test: all
+test: all column
 	bash tests/run.sh
 
 # Leaf cells: xschem schematics netlisted in batch; the port order follows each CELL.sym.
