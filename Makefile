@@ -10,7 +10,7 @@ CONFIG := signoff/victrip.toml
 
 STIMS := mats read_access read_energy standby cal_margin drift
 
-.PHONY: all netlists rtl stim logic test typ cal signoff crossings column clean
+.PHONY: all netlists rtl stim logic test typ cal signoff crossings column rbl_coupling clean
 
 all: netlists rtl stim
 
@@ -55,6 +55,12 @@ build/layout/column.gds: layout/column.tcl
 build/layout/column.spice: spice/column.sp build/xschem/bitcell8t.spice build/xschem/sense_amp.spice
 	@mkdir -p build/layout
 	{ cat build/xschem/bitcell8t.spice build/xschem/sense_amp.spice; grep -v '^C' spice/column.sp; } > $@
+
+# Two drawn columns side by side, extracted (C only): the RBL-to-RBL capacitance that
+# spice/array.sp holds between neighbouring columns.
+rbl_coupling: build/layout/column.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rbl_coupling.tcl </dev/null >build/layout/rbl_coupling.log 2>&1
+	python3 layout/rbl_coupling.py build/layout/pair/column_pair.spice
 
 # What CI runs: build, the Python tests, sign-off of each configuration, the pending list.
 test: all column

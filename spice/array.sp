@@ -3,7 +3,8 @@
 * neighbouring read bit lines the coupling left across a VSS shield track (the layout puts a
 * supply track between any two RBLs; unshielded, 40 um of side-by-side metal would couple
 * about 1.6 fF, enough to pull a floating RBL holding a 1 past its trip point while both
-* neighbours fall: second review, case 1). The column exposes its RBL as XCOLn.RBL.
+* neighbours fall: second review, case 1). The coupling is 0.117 fF between two drawn columns
+* side by side (make rbl_coupling), held here as 0.12 fF. The column exposes its RBL as XCOLn.RBL.
 .include column.sp
 .subckt array WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
@@ -57,19 +58,19 @@ CRW14 RWL14 VSS 5f
 CWW14 WWL14 VSS 5f
 CRW15 RWL15 VSS 5f
 CWW15 WWL15 VSS 5f
-CRBL0_1 xcol0.rbl xcol1.rbl 0.3f
-CRBL1_2 xcol1.rbl xcol2.rbl 0.3f
-CRBL2_3 xcol2.rbl xcol3.rbl 0.3f
-CRBL3_4 xcol3.rbl xcol4.rbl 0.3f
-CRBL4_5 xcol4.rbl xcol5.rbl 0.3f
-CRBL5_6 xcol5.rbl xcol6.rbl 0.3f
-CRBL6_7 xcol6.rbl xcol7.rbl 0.3f
-CRBL7_8 xcol7.rbl xcol8.rbl 0.3f
-CRBL8_9 xcol8.rbl xcol9.rbl 0.3f
-CRBL9_10 xcol9.rbl xcol10.rbl 0.3f
-CRBL10_11 xcol10.rbl xcol11.rbl 0.3f
-CRBL11_12 xcol11.rbl xcol12.rbl 0.3f
-CRBL12_13 xcol12.rbl xcol13.rbl 0.3f
-CRBL13_14 xcol13.rbl xcol14.rbl 0.3f
-CRBL14_15 xcol14.rbl xcol15.rbl 0.3f
+CRBL0_1 xcol0.rbl xcol1.rbl 0.12f
+CRBL1_2 xcol1.rbl xcol2.rbl 0.12f
+CRBL2_3 xcol2.rbl xcol3.rbl 0.12f
+CRBL3_4 xcol3.rbl xcol4.rbl 0.12f
+CRBL4_5 xcol4.rbl xcol5.rbl 0.12f
+CRBL5_6 xcol5.rbl xcol6.rbl 0.12f
+CRBL6_7 xcol6.rbl xcol7.rbl 0.12f
+CRBL7_8 xcol7.rbl xcol8.rbl 0.12f
+CRBL8_9 xcol8.rbl xcol9.rbl 0.12f
+CRBL9_10 xcol9.rbl xcol10.rbl 0.12f
+CRBL10_11 xcol10.rbl xcol11.rbl 0.12f
+CRBL11_12 xcol11.rbl xcol12.rbl 0.12f
+CRBL12_13 xcol12.rbl xcol13.rbl 0.12f
+CRBL13_14 xcol13.rbl xcol14.rbl 0.12f
+CRBL14_15 xcol14.rbl xcol15.rbl 0.12f
 .ends array
