@@ -275,40 +275,60 @@ proc chain {upper lower} {
 load sense_amp -force
 
 # ---- trim legs: VDDSA | ML (TRIMk) | N | MS (PRE) | RBL, turned, two a row
-# Units 1:2:4 on a 4 x 2 grid about one centre; the eighth place is a dummy on VSS.
+# Units 1:2:4 on a 4 x 2 grid about one centre; its eighth place and a row above and below
+# the grid are dummy followers with drain, gate and source on VSS.
 set leg_w      0.5
 set leg_l      1.2
 set sw_w       0.15
 set sw_l       0.5
 set leg_x      {0.105 1.50}
 set leg_pitch  4.30
-set y_legs     -2.33
+set y_dummy    -1.10    ;# top of the upper dummy row, clear of the junction vias
+set y_legs     -3.80
 set leg_grid   {{2 1} {0 2} {2 d} {1 2}}
 set trim_track [list $t_trim0 $t_trim1 $t_trim2]
 set unit_count {0 0 0}
+set dummies    0
 
+# a dummy follower on VSS; the gate's via sits on its own strip at dy
+proc dummy {x ytop dy} {
+    global leg_w leg_l dummies t_vss
+    set name MLD$dummies
+    incr dummies
+    dev $name n $leg_w $leg_l $x [expr {$ytop - [dev_h n $leg_w $leg_l]}]
+    set d [stub $name D]
+    set g [arm $name 0 $dy]
+    set s [stub $name S]
+    foreach p [list $d $g $s] { to_track $p $t_vss }
+    return [lindex $s 1]
+}
+# a row of two dummies; returns the y of its lowest Metal2 line
+proc dummy_row {ytop} {
+    global leg_x
+    foreach x $leg_x { set y [dummy $x $ytop 0] }
+    return $y
+}
+
+dummy_row $y_dummy
 for {set r 0} {$r < 4} {incr r} {
     set ytop [expr {$y_legs - $r * $leg_pitch}]
     set vdd_x {}
     for {set c 0} {$c < 2} {incr c} {
         set x   [lindex $leg_x $c]
         set bit [lindex $leg_grid $r $c]
-        if {$bit eq "d"} { set ml MLD } else { set ml ML$bit[lindex $unit_count $bit] }
-        dev $ml n $leg_w $leg_l $x [expr {$ytop - [dev_h n $leg_w $leg_l]}]
-        set g_dy [expr {$c == 0 ? -0.25 : 0.25}]
         if {$bit eq "d"} {
-            # dummy: drain, gate and source on VSS
-            to_track [stub $ml D] $t_vss
-            to_track [arm $ml 0.45 0.25] $t_vss
-            to_track [stub $ml S] $t_vss
+            dummy $x $ytop 0.25
             continue
         }
+        set ml ML$bit[lindex $unit_count $bit]
         set ms MS$bit[lindex $unit_count $bit]
         lset unit_count $bit [expr {[lindex $unit_count $bit] + 1}]
+        dev $ml n $leg_w $leg_l $x [expr {$ytop - [dev_h n $leg_w $leg_l]}]
         set yms [expr {$ytop - [dev_h n $leg_w $leg_l] - 0.30 - [dev_h n $sw_w $sw_l]}]
         dev $ms n $sw_w $sw_l [expr {$x + 0.175}] $yms
         chain $ml $ms
         lappend vdd_x [lindex [stub $ml D] 0]
+        set g_dy [expr {$c == 0 ? -0.25 : 0.25}]
         to_track [arm $ml 0.45 $g_dy] [lindex $trim_track $bit]
         set pre [arm $ms 0]
         set rbl [stub $ms S]
@@ -325,21 +345,21 @@ for {set r 0} {$r < 4} {incr r} {
     v2 $t_rbl $y_rbl
     set row_vdd($r) $y_vdd
 }
-set y_legs_end [expr {$y_rbl - 0.45}]   ;# first Metal2 line below the legs
+set y_legs_end [expr {[dummy_row [expr {$y_rbl - 0.60}]] - 0.45}]   ;# next Metal2 line
 
 # ---- base precharge, turned, right of the legs: RBL | MBS (PRE) | NB | MB (VDD) | VDDSA
+# MBS's RBL line passes between the upper dummies' lines; MB's source reaches down to the
+# last row's VDDSA line.
 set x_lane 2.80
-set y_lane [expr {$y_legs + 1.68}]
+set y_lane -1.65
 dev MBS n 0.15 0.5 $x_lane [expr {$y_lane - [dev_h n 0.15 0.5]}]
 dev MB  n 0.15 12  $x_lane [expr {$y_lane - [dev_h n 0.15 0.5] - 0.30 - [dev_h n 0.15 12]}]
 chain MBS MB
-set p [stub MBS D]
-h2 [lindex $p 1] $t_rbl [lindex $p 0]
-v2 $t_rbl [lindex $p 1]
-set y_rbl_top [lindex $p 1]
+to_track [stub MBS D] $t_rbl
 to_track [arm MBS 0] $t_pre
-# MB's source and gate on the VDDSA lines of the legs' rows
-set p [stub MB S]
+set y_pre_top [lindex [term MBS G] 1]
+lassign [term MB S] xs ys
+set p [stub MB S [expr {$ys - $row_vdd(3)}]]
 h2 [lindex $p 1] $t_vdd [lindex $p 0]
 lassign [term MB G] xg yg
 rect m1 [expr {$xg - 0.08}] [expr {$row_vdd(1) - 0.11}] [expr {$xg + 0.08}] [expr {$row_vdd(1) + 0.11}]
@@ -413,8 +433,8 @@ rect nwell 0 $sa_bottom $cell_w $nw_top
 t3 $t_vdd   $row_vdd(0) $sa_bottom
 t3 $t_vss   -0.35 $sa_bottom
 # RBL, PRE and PREB stop at their last device, the others run on to the ports
-t3 $t_rbl   $y_rbl_top $lowest($t_rbl)
-t3 $t_pre   -1.27 $lowest($t_pre)
+t3 $t_rbl   -0.50 $lowest($t_rbl)
+t3 $t_pre   $y_pre_top $lowest($t_pre)
 set y_trim_end [expr {$y_legs_end + 0.75}]
 t3 $t_trim0 $row_vdd(0) $y_trim_end
 t3 $t_trim1 $row_vdd(0) $y_trim_end
@@ -424,7 +444,8 @@ t3 $t_sao   $y_legs_end $sa_bottom
 t3 $t_preb  $y_legs_end $lowest($t_preb)
 
 # RBL and VSS up to the array's Metal2 tracks
-rect m2 [expr {$x_rbl - 0.11}] $y_rbl_top [expr {$x_rbl + 0.11}] 0
+rect m2 [expr {$x_rbl - 0.11}] -0.65 [expr {$x_rbl + 0.11}] 0
+via2 $x_rbl -0.50
 rect m2 [expr {$x_vssa - 0.11}] -0.50 [expr {$x_vssa + 0.11}] 0
 via2 $x_vssa -0.35
 save sense_amp
