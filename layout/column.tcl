@@ -16,7 +16,7 @@ set x_wbl   0.30
 set x_vdd   0.85
 set x_vssa  1.40
 set x_rbl   1.905
-set x_vssb  2.41
+set x_vssb  2.75
 set x_wblb  3.32
 set trk_w   0.22
 
@@ -186,12 +186,12 @@ save array16
 set t_vdd   0.25    ;# VDDSA
 set t_trim0 0.825   ;# legs: TRIM0
 set t_x     0.825   ;# below the legs: X
-set t_vss   1.40
+set t_vss   1.35
 set t_rbl   1.905
-set t_trim1 2.41
-set t_preb  2.41    ;# quiet while reading: beside RBL rather than SAO
-set t_trim2 2.92
-set t_sao   2.92
+set t_trim1 2.46
+set t_preb  2.46    ;# quiet while reading: beside RBL rather than SAO
+set t_trim2 2.94
+set t_sao   2.94
 set t_pre   3.42
 
 # a kit device with its lower left corner at x y, turned a quarter clockwise
@@ -448,6 +448,7 @@ rect m2 [expr {$x_rbl - 0.11}] -0.65 [expr {$x_rbl + 0.11}] 0
 via2 $x_rbl -0.50
 rect m2 [expr {$x_vssa - 0.11}] -0.50 [expr {$x_vssa + 0.11}] 0
 via2 $x_vssa -0.35
+rect m3 [expr {$x_vssa - 0.11}] -0.50 [expr {$x_vssa + 0.11}] -0.20
 save sense_amp
 # ------------------------------------------------------------------------------------------
 # Column: array over the sense amplifier, ports labelled on metal
