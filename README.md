@@ -67,11 +67,13 @@ make typ     # calibrate at typical, then MATS+ over the whole macro; prints eve
 make test    # what CI runs: build, pytest, the logic bench, signoff run, the pending list
 ```
 
-Other targets: `make cal` (the start-up calibration on transistors at typical), `make
-signoff` (every row at every corner), `make logic` (the calibration logic's self-checking
-Icarus bench), `make netlists`, `make rtl`, `make stim`. `.ci/run` installs what the
-project uses (Debian's make, patch and python3-venv; numpy, scipy, matplotlib and pytest
-from PyPI into build/venv) and calls `make test`.
+Other targets: `make column` (the drawn read column: Magic draws build/layout/column.gds, then
+the latch-up and wide-metal figures; `signoff run signoff/column.toml` judges it), `make
+rbl_coupling` (two drawn columns side by side, extracted), `make cal` (the start-up
+calibration on transistors at typical), `make signoff` (every row at every corner), `make
+logic` (the calibration logic's self-checking Icarus bench), `make netlists`, `make rtl`,
+`make stim`. `.ci/run` installs what the project uses (Debian's make, patch and python3-venv;
+numpy, scipy, matplotlib and pytest from PyPI into build/venv) and calls `make test`.
 
 The project needs the tools of its machine: ngspice 45 (with d_cosim and Icarus's
 ivlng), xschem, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the

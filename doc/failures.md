@@ -85,3 +85,31 @@ last within each block.
    both failed; read_access gave no figure). Fix: the top-level decks start from their .ic
    (every bit cell defined) with `uic`; the other nodes settle in the first nanoseconds,
    long before calibration.
+
+## Column layout
+
+17. **The earlier try's sense amplifier failed Magic's rules and was never matched.** Its
+   devices were painted by a generator of its own: 70 errors (diffusion overhang of the gate
+   Act.c 33, Metal2 over Via1 29, poly space 8). Fix: the kit's own devices
+   (magic::gencell), turned so that each gate runs along the column, with Metal1 inside a
+   device, Metal2 across to the tracks and Metal3 down the column.
+18. **The first draw with the kit's devices: 280 errors in Magic's rules.** Via stubs
+   narrower than their pads left Metal1 notches (184); the second leg's poly stood 0.15 um
+   from the base device's (Gat.b); the taps' contacts were 0.04 um from the diffusion edge
+   and the N-well 0.15 um over the N-tap (Cnt.c, NW.e); lone via pads under the Metal2 area
+   (M2.d); a Metal3 track end 0.2 um from the next (M3.b); a drain-to-source jog ran along the
+   lower device's gate strip (M1.b). Four edits brought it to zero; the kit's KLayout deck
+   and netgen then passed at the first `signoff run signoff/column.toml`.
+19. **A dummy row's VSS line 0.19 um from the first row's VDDSA line** (M2.b). Cause: a turned
+   0.5 um device is L + 0.68 um tall, not L + 0.74 um as a 0.15 um one, so the rows sat 0.06
+   um higher than computed. Fix: the first row starts 0.05 um lower.
+20. **RBL carries 39 fF of wiring, against the 6 fF wire load of spice/column.sp** (extracted,
+   C only). 26 fF of it was to VSS: the array's two shield tracks 0.285 um from RBL over 49
+   um, and the sense amplifier's VSS track beside RBL's Metal3 over 35 um. Fix (partial): the
+   second array shield track 0.85 um from RBL (it ties only at the tie rows) and the
+   amplifier's tracks spread, 32.9 fF (20 fF to VSS). The rest is length: the sense amplifier is 45 um
+   tall, one device a row below the trim grid. The macro's benches still simulate the
+   schematic column (signoff/pending, column_layout).
+21. **Resolve time on the extracted column: 2.33 ns at ss** (column_read, a stored 0 read at
+   code 2; 1.58 ns tt, 1.34 ns ff), against the 0.7 ns budget (stretch row column_resolve).
+   Not a layout fault: X charges through the 0.15/0.7 um PMOS (failure 3) into a longer RBL.
