@@ -16,7 +16,7 @@ set x_wbl   0.30
 set x_vdd   0.85
 set x_vssa  1.40
 set x_rbl   1.905
-set x_vssb  2.75
+set x_vssb  2.75    ;# ties only at the tie rows: kept 0.85 from RBL
 set x_wblb  3.32
 set trk_w   0.22
 
@@ -205,9 +205,11 @@ proc dev {name type w l x y} {
     move to [snap $x]um [snap $y]um
     select clear
 }
-# height of a turned device
+# height of a turned device: contact ends 0.34 (0.37 where the diffusion widens round a
+# contact of a 0.15 device), and the PMOS's N-well 0.31 beyond
 proc dev_h {type w l} {
-    return [expr {$type eq "n" ? $l + 0.74 : $l + 1.36}]
+    set h [expr {$w < 0.3 ? $l + 0.74 : $l + 0.68}]
+    return [expr {$type eq "n" ? $h : $h + 0.62}]
 }
 proc term {name t} {
     goto $name/$t
@@ -283,8 +285,8 @@ set sw_w       0.15
 set sw_l       0.5
 set leg_x      {0.105 1.50}
 set leg_pitch  4.30
-set y_dummy    -1.10    ;# top of the upper dummy row, clear of the junction vias
-set y_legs     -3.80
+set y_dummy    -1.16    ;# top of the upper dummy row, clear of the junction vias
+set y_legs     -3.86
 set leg_grid   {{2 1} {0 2} {2 d} {1 2}}
 set trim_track [list $t_trim0 $t_trim1 $t_trim2]
 set unit_count {0 0 0}
