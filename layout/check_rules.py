@@ -10,7 +10,10 @@
 # A figure of -1 means that no such shape exists in the layout. Exits 1 where a rule is broken.
 import sys
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError:
+    sys.exit("check_rules: this Python has no klayout module (make passes $PYTHON_EXE)")
 
 # ---- IHP SG13G2 layers (GDS layer, datatype)
 ACTIV = (1, 0)
