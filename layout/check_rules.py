@@ -7,6 +7,7 @@
 #   lu_b_um          largest distance from N+ outside a well to a substrate tie (LU.b: 20)
 #   m1_wide_space_um smallest space beside Metal1 wider than 0.3 over a run above 1 (0.22)
 #   m2_wide_space_um the same for Metal2 wider than 0.39 (0.24)
+#   m3_wide_space_um the same for Metal3, the column's top metal (0.24)
 # A figure of -1 means that no such shape exists in the layout. Exits 1 where a rule is broken.
 import sys
 
@@ -21,6 +22,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+METAL3 = (30, 0)
 
 STEP_UM = 0.01        # resolution of the tie distance search
 RUN_UM = 1.0          # parallel run above which the wide-metal space applies
@@ -89,10 +91,12 @@ def main():
     lu_b = tie_distance(layout, cell)
     m1 = wide_space(layout, cell, METAL1, 0.3)
     m2 = wide_space(layout, cell, METAL2, 0.39)
+    m3 = wide_space(layout, cell, METAL3, 0.39)
     print(f"lu_b_um = {lu_b:.2f}")
     print(f"m1_wide_space_um = {m1:.3f}")
     print(f"m2_wide_space_um = {m2:.3f}")
-    broken = lu_b > 20.0 or 0 <= m1 < 0.22 or 0 <= m2 < 0.24
+    print(f"m3_wide_space_um = {m3:.3f}")
+    broken = lu_b > 20.0 or 0 <= m1 < 0.22 or 0 <= m2 < 0.24 or 0 <= m3 < 0.24
     sys.exit(1 if broken else 0)
 
 
