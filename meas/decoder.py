@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# decoder.py    Post script of decoder: decode and wordline times
+# ------------------------------------------------------------------------------------------
 """Figures of the decoder bench (benches/decoder.sp), from decoder.txt in $SIGNOFF_DIR.
 
 t_decode_ns  worst address change (A at 50 %) to a decoded line Dk at 50 %: the new line's
@@ -18,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import topmeas  # noqa: E402
 import waves as W  # noqa: E402
 
 NS = 1e-9
@@ -80,8 +84,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except W.MeasureError as error:
-        print(f"decoder: {error}", file=sys.stderr)
-        sys.exit(1)
+    topmeas.main(lambda: main(os.environ.get("SIGNOFF_DIR", ".")))
