@@ -4,8 +4,10 @@ victrip column_read: the drawn column reads a stored 0 and a stored 1
 * ------------------------------------------------------------------------------------------
 * Every cell is written to 1, then cell 0 to 0, through kit buffers on a bench supply. Two
 * read cycles at 100 MHz follow (PRE high 5 ns, RWL 175 ps after PRE falls): cell 0, then
-* cell 1. The trim code is fixed per corner ({code}), at the code calibration lands on.
-* resolve_ns: RWL0 through half VDD to SAO through half VDD in the read of the 0.
+* cell 1, the other fourteen holding 1 on unselected word lines. The trim code is fixed at
+* 2, where calibration lands at tt (2 or 3 at the slow corners). resolve_ns: RWL0 through
+* half VDD to SAO through half VDD in the read of the 0. The column is the listed cell, so
+* signoff runs its extraction.
 .param code=2
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4)}
 .csparam vdd={vdd}
