@@ -182,16 +182,17 @@ save array16
 # column: drain contact on top, source below, gate contact to the right. Metal1 stays
 # inside a device and its stubs, Metal2 runs across to the tracks, Metal3 runs down.
 
-# Metal3 tracks (centres); the legs and the stages below share three of them
-set t_vdd   0.25    ;# VDDSA
-set t_trim0 0.825   ;# legs: TRIM0
-set t_x     0.825   ;# below the legs: X
+# Metal3 tracks (centres); the legs and the stages below share three of them. RBL runs
+# between the two supplies: PREB beside it would kick RBL up as PRE falls.
+set t_trim0 0.25    ;# legs: TRIM0
+set t_x     0.25    ;# below the legs: X
+set t_trim2 0.825
+set t_sao   0.825
 set t_vss   1.35
 set t_rbl   1.905
-set t_trim1 2.46
-set t_preb  2.46    ;# quiet while reading: beside RBL rather than SAO
-set t_trim2 2.94
-set t_sao   2.94
+set t_vdd   2.46    ;# VDDSA
+set t_trim1 2.94
+set t_preb  2.94
 set t_pre   3.42
 
 # a kit device with its lower left corner at x y, turned a quarter clockwise
@@ -277,8 +278,8 @@ proc chain {upper lower} {
 load sense_amp -force
 
 # ---- trim legs: VDDSA | ML (TRIMk) | N | MS (PRE) | RBL, turned, two a row
-# Units 1:2:4 on a 4 x 2 grid about one centre; its eighth place and a row above and below
-# the grid are dummy followers with drain, gate and source on VSS.
+# Units 1:2:4 on a 4 x 2 grid about one centre; its eighth place (on VDDSA) and a row above
+# and below the grid (on VSS) are dummy followers with drain, gate and source tied.
 set leg_w      0.5
 set leg_l      1.2
 set sw_w       0.15
@@ -292,22 +293,23 @@ set trim_track [list $t_trim0 $t_trim1 $t_trim2]
 set unit_count {0 0 0}
 set dummies    0
 
-# a dummy follower on VSS; the gate's via sits on its own strip at dy
-proc dummy {x ytop dy} {
-    global leg_w leg_l dummies t_vss
+# a dummy follower with every terminal on one track; the gate's via sits on its strip at dy
+proc dummy {x ytop dy track} {
+    global leg_w leg_l dummies
     set name MLD$dummies
     incr dummies
     dev $name n $leg_w $leg_l $x [expr {$ytop - [dev_h n $leg_w $leg_l]}]
     set d [stub $name D]
     set g [arm $name 0 $dy]
     set s [stub $name S]
-    foreach p [list $d $g $s] { to_track $p $t_vss }
+    foreach p [list $d $g $s] { to_track $p $track }
     return [lindex $s 1]
 }
 # a row of two dummies; returns the y of its lowest Metal2 line
 proc dummy_row {ytop} {
     global leg_x
-    foreach x $leg_x { set y [dummy $x $ytop 0] }
+    global t_vss
+    foreach x $leg_x { set y [dummy $x $ytop 0 $t_vss] }
     return $y
 }
 
@@ -319,7 +321,8 @@ for {set r 0} {$r < 4} {incr r} {
         set x   [lindex $leg_x $c]
         set bit [lindex $leg_grid $r $c]
         if {$bit eq "d"} {
-            dummy $x $ytop 0.25
+            # in the grid on VDDSA: its drain shares the row's VDDSA line
+            dummy $x $ytop 0.25 $t_vdd
             continue
         }
         set ml ML$bit[lindex $unit_count $bit]
@@ -337,7 +340,8 @@ for {set r 0} {$r < 4} {incr r} {
     }
     # one Metal2 line each for VDDSA, PRE and RBL across the row
     set y_vdd [expr {$ytop + 0.15}]
-    h2 $y_vdd $t_vdd [lindex $vdd_x end]
+    set xs [lsort -real [concat $vdd_x $t_vdd]]
+    h2 $y_vdd [lindex $xs 0] [lindex $xs end]
     v2 $t_vdd $y_vdd
     set y_pre [lindex $pre 1]
     h2 $y_pre [expr {[lindex $leg_x 0] + 0.735}] $t_pre
