@@ -373,25 +373,28 @@ v1 $xg $row_vdd(1)
 h2 $row_vdd(1) $t_vdd $xg
 
 # ---- stages below the legs, one device a row
-# name type W L net-of-drain net-of-gate net-of-source; "-" joins the next device
+# name type W L net-of-drain net-of-gate net-of-source; "-" joins the next device. Drain
+# and source are the top and bottom contacts; the order lets a device's source share its
+# Metal2 line with the next one's drain wherever the nets allow.
 set stages {
-    MN3B n 0.3  0.13 X   PRE  RBL
-    MN3  n 0.6  0.4  X   PRE  RBL
-    MN1  n 2.0  1.0  X   RBL  -
-    MN2  n 0.15 0.7  -   SAEN VSS
-    MN6  n 0.15 0.13 SAO X    -
-    MN7  n 0.15 0.13 -   PREB VSS
-    tap  p 0    0    -   -    -
-    MP1  p 0.15 0.7  X   RBL  VDDSA
-    MP3  p 0.15 0.13 X   PREB RBL
-    MP4  p 0.15 0.5  X   SAO  -
-    MP5  p 0.15 0.13 -   PRE  VDDSA
-    MP6  p 0.3  0.13 SAO X    VDDSA
+    MN3B n 0.3  0.13 X     PRE  RBL
+    MN3  n 0.6  0.4  RBL   PRE  X
+    MN1  n 2.0  1.0  X     RBL  -
+    MN2  n 0.15 0.7  -     SAEN VSS
+    MN7  n 0.15 0.13 VSS   PREB -
+    MN6  n 0.15 0.13 -     X    SAO
+    tap  p 0    0    -     -    -
+    MP3  p 0.15 0.13 RBL   PREB X
+    MP1  p 0.15 0.7  X     RBL  VDDSA
+    MP6  p 0.3  0.13 VDDSA X    SAO
+    MP4  p 0.15 0.5  X     SAO  -
+    MP5  p 0.15 0.13 -     PRE  VDDSA
 }
 array set track [list X $t_x PRE $t_pre RBL $t_rbl VSS $t_vss SAO $t_sao PREB $t_preb VDDSA $t_vdd]
-set x_dev 0.55
+set x_con 1.29                        ;# every stage's contacts on one line, MN1's clear of the edge
 set y [expr {$y_legs_end - 0.30}]     ;# next drain contact
 set prev ""
+set shared ""                         ;# net of the last source line
 foreach {name type w l dn gn sn} $stages {
     if {$name eq "tap"} {
         # substrate tie on VSS, then the N-well of the PMOS stages with its tie on VDDSA
@@ -408,12 +411,19 @@ foreach {name type w l dn gn sn} $stages {
         via1 $t_vdd $yn; v2 $t_vdd $yn; h2 $yn $t_vdd [expr {$t_vdd + 0.36}]
         set y [expr {$yn - 1.0}]
         set prev ""
+        set shared ""
         continue
     }
+    if {$prev eq "" && $dn eq $shared} { set y [expr {$y + 0.50}] }
     set h [dev_h $type $w $l]
     # place by the drain contact: it sits 0.15 (NMOS) or 0.46 (PMOS, well included) under the top
     set inset [expr {$type eq "n" ? 0.15 : 0.46}]
-    dev $name $type $w $l $x_dev [expr {$y + $inset - $h}]
+    set y0 [expr {$y + $inset - $h}]
+    dev $name $type $w $l 0 $y0
+    set xd [lindex [term $name D] 0]
+    select cell $name
+    move to [snap [expr {$x_con - $xd}]]um [snap $y0]um
+    select clear
     if {$prev ne ""} { chain $prev $name }
     if {$dn ne "-"} { to_track [stub $name D] $track($dn) }
     if {$gn eq "SAEN"} {
@@ -427,9 +437,11 @@ foreach {name type w l dn gn sn} $stages {
         to_track [stub $name S] $track($sn)
         set y [expr {$ys - 1.10}]
         set prev ""
+        set shared $sn
     } else {
         set y [expr {$ys - 0.45 - 0.30}]
         set prev $name
+        set shared ""
     }
 }
 set sa_bottom [expr {$y + 0.3}]

@@ -107,8 +107,9 @@ last within each block.
    C only). 26 fF of it was to VSS: the array's two shield tracks 0.285 um from RBL over 49
    um, and the sense amplifier's VSS track beside RBL's Metal3 over 35 um. Fix (partial): the
    second array shield track 0.85 um from RBL (it ties only at the tie rows) and the
-   amplifier's tracks spread, 32.9 fF. The rest is length: the sense amplifier is 46 um
-   tall, one device a row below the trim grid. The macro's benches still simulate the
+   amplifier's tracks spread, 32.9 fF. The rest is length: the sense amplifier is 43 um
+   tall, one device a row below the trim grid (31.6 fF once the stages below the grid share
+   their source and drain lines, a row shorter). The macro's benches still simulate the
    schematic column (signoff/pending, column_layout).
 21. **PREB beside RBL kicked RBL up as PRE fell.** In the sense amplifier RBL's Metal3 track
    had PREB (2.3 fF) and TRIM1 (2.5 fF) on one side: the read-1 level at tt was 465 mV. A
@@ -116,6 +117,6 @@ last within each block.
    RBL to 39.9 fF and the resolve time at ss from 2.33 to 2.77 ns. Fix: VDDSA beside RBL
    instead, at the wider space: 33.0 fF (20.0 to VSS, 6.1 to VDDSA), read-1 level 435 mV at
    tt, resolve 2.22 ns at ss.
-22. **Resolve time on the extracted column: 2.22 ns at ss** (column_read, a stored 0 read at
-   code 2; 1.52 ns tt, 1.31 ns ff), against the 0.7 ns budget (stretch row column_resolve).
+22. **Resolve time on the extracted column: 2.09 ns at ss** (column_read, a stored 0 read at
+   code 2; 1.44 ns tt, 1.25 ns ff), against the 0.7 ns budget (stretch row column_resolve).
    Not a layout fault: X charges through the 0.15/0.7 um PMOS (failure 3) into a longer RBL.
