@@ -6,7 +6,7 @@
 * neighbouring read bit lines the coupling left across a VSS shield track (the layout puts a
 * supply track between any two RBLs; unshielded, 40 um of side-by-side metal would couple
 * about 1.6 fF, enough to pull a floating RBL holding a 1 past its trip point while both
-* neighbours fall: second review, case 1). Two drawn columns side by side couple 0.117 fF
+* neighbours fall: second review, case 1). Two drawn columns side by side couple 0.108 fF
 * (make rbl_coupling), held here as 0.12 fF. The column exposes its RBL as XCOLn.RBL.
 .include column.sp
 .subckt array WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
