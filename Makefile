@@ -10,7 +10,7 @@ CONFIG := signoff/victrip.toml
 
 STIMS := mats read_access read_energy standby cal_margin drift
 
-.PHONY: all netlists rtl stim logic test typ cal signoff crossings clean
+.PHONY: all netlists rtl stim logic test typ cal signoff crossings column rbl_coupling clean
 
 all: netlists rtl stim
 
@@ -42,8 +42,28 @@ crossings: all
 	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
 	    --out build/signoff/crossings-$$1 | tee build/crossings/$$1.log || rc=1; done; exit $$rc
 
+# The drawn read column: Magic draws it (build/layout/*.mag, column.gds) and the LVS schematic is
+# the column's SPICE without its wire loads. `signoff run signoff/column.toml` judges it.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+column: build/layout/column.gds build/layout/column.spice
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+	$(PYTHON_EXE) layout/check_rules.py $@
+build/layout/column.spice: spice/column.sp build/xschem/bitcell8t.spice build/xschem/sense_amp.spice
+	@mkdir -p build/layout
+	{ cat build/xschem/bitcell8t.spice build/xschem/sense_amp.spice; grep -v '^C' spice/column.sp; } > $@
+
+# Two drawn columns side by side, extracted (C only): the RBL-to-RBL capacitance that
+# spice/array.sp holds between neighbouring columns.
+rbl_coupling: build/layout/column.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rbl_coupling.tcl </dev/null >build/layout/rbl_coupling.log 2>&1
+	python3 layout/rbl_coupling.py build/layout/pair/column_pair.spice
+
 # What CI runs: build, the Python tests, sign-off of each configuration, the pending list.
-test: all
+test: all column
 	bash tests/run.sh
 
 # Leaf cells: xschem schematics netlisted in batch; the port order follows each CELL.sym.

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# bitcell.py    Post script of bitcell: read current, write, leakage
+# ------------------------------------------------------------------------------------------
 """Figures of the bitcell bench (benches/bitcell.sp), from bitcell.txt in $SIGNOFF_DIR.
 
 i_read_ua  read current of a stored 0 into RBL held at 0.45 V, mean over 17-19 ns
@@ -14,6 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import topmeas  # noqa: E402
 import waves as W  # noqa: E402
 
 NS = 1e-9
@@ -70,8 +74,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except W.MeasureError as error:
-        print(f"bitcell: {error}", file=sys.stderr)
-        sys.exit(1)
+    topmeas.main(lambda: main(os.environ.get("SIGNOFF_DIR", ".")))

@@ -85,18 +85,56 @@ last within each block.
    both failed; read_access gave no figure). Fix: the top-level decks start from their .ic
    (every bit cell defined) with `uic`; the other nodes settle in the first nanoseconds,
    long before calibration.
-17. **The low-leakage output latch enable never opened at ss.** The redrawn ctrl delayed
+
+## Column layout
+
+17. **The earlier try's sense amplifier failed Magic's rules and was never matched.** Its
+   devices were painted by a generator of its own: 70 errors (diffusion overhang of the gate
+   Act.c 33, Metal2 over Via1 29, poly space 8). Fix: the kit's own devices
+   (magic::gencell), turned so that each gate runs along the column, with Metal1 inside a
+   device, Metal2 across to the tracks and Metal3 down the column.
+18. **The first draw with the kit's devices: 280 errors in Magic's rules.** Via stubs
+   narrower than their pads left Metal1 notches (184); the second leg's poly stood 0.15 um
+   from the base device's (Gat.b); the taps' contacts were 0.04 um from the diffusion edge
+   and the N-well 0.15 um over the N-tap (Cnt.c, NW.e); lone via pads under the Metal2 area
+   (M2.d); a Metal3 track end 0.2 um from the next (M3.b); a drain-to-source jog ran along the
+   lower device's gate strip (M1.b). Four edits brought it to zero; the kit's KLayout deck
+   and netgen then passed at the first `signoff run signoff/column.toml`.
+19. **A dummy row's VSS line 0.19 um from the first row's VDDSA line** (M2.b). Cause: a turned
+   0.5 um device is L + 0.68 um tall, not L + 0.74 um as a 0.15 um one, so the rows sat 0.06
+   um higher than computed. Fix: the first row starts 0.05 um lower.
+20. **RBL carries 39 fF of wiring, against the 6 fF wire load of spice/column.sp** (extracted,
+   C only). 26 fF of it was to VSS: the array's two shield tracks 0.285 um from RBL over 49
+   um, and the sense amplifier's VSS track beside RBL's Metal3 over 35 um. Fix (partial): the
+   second array shield track 0.85 um from RBL (it ties only at the tie rows) and the
+   amplifier's tracks spread, 32.9 fF. The rest is length: the sense amplifier is 43 um
+   tall, one device a row below the trim grid (31.6 fF once the stages below the grid share
+   their source and drain lines, a row shorter). The macro's benches still simulate the
+   schematic column (signoff/pending, column_layout).
+21. **PREB beside RBL kicked RBL up as PRE fell.** In the sense amplifier RBL's Metal3 track
+   had PREB (2.3 fF) and TRIM1 (2.5 fF) on one side: the read-1 level at tt was 465 mV. A
+   second VSS track on that side (eight tracks at minimum space) removed the kick but raised
+   RBL to 39.9 fF and the resolve time at ss from 2.33 to 2.77 ns. Fix: VDDSA beside RBL
+   instead, at the wider space: 33.0 fF (20.0 to VSS, 6.1 to VDDSA), read-1 level 435 mV at
+   tt, resolve 2.22 ns at ss.
+22. **Resolve time on the extracted column: 2.09 ns at ss** (column_read, a stored 0 read at
+   code 2; 1.44 ns tt, 1.25 ns ff), against the 0.7 ns budget (stretch row column_resolve).
+   Not a layout fault: X charges through the 0.15/0.7 um PMOS (failure 3) into a longer RBL.
+
+## Periphery power and outputs
+
+23. **The low-leakage output latch enable never opened at ss.** The redrawn ctrl delayed
    LE behind four skewed stages (PMOS 0.15/1 um and four-high NMOS stacks into 1x1 um MOS
    loads) to clear SAO's precharged 1 (review F3). A scratch transient of ctrl and the
    decoder at ss 1.08 V 0 C showed each stage taking 1.5-2.5 ns: `late` had not fallen when
    CLK fell, so LE stayed low and Q would never load. Fix: five kit delay gates
    (dlygate4sd3); LE opens 2.71 ns after CLK in the same transient. They add about 30 nA
    at ff 70 C (a scratch .op of ctrl, decoder and write drivers).
-18. **The reset release was found at t = 0.** With the inputs behind kit buffers and `uic`,
+24. **The reset release was found at t = 0.** With the inputs behind kit buffers and `uic`,
    the buffers' outputs start high for about 10 ps; topmeas took that as RST_N's release
    and the post scripts of read_energy and standby stopped (power-read_energy1,
    power-standby1). Fix: the release is looked for after 1 ns.
-19. **Standby bit lines not settled after 1.5 us (F4).** At ff 1.32 V 70 C the read bit
+25. **Standby bit lines not settled after 1.5 us (F4).** At ff 1.32 V 70 C the read bit
    lines left high fall at 85-90 mV/us, those left low rise to about 0.1 V, and the macro's
    current was still falling (312 nA at 1.6 us, the amplifiers' share 160 to 80 nA as the
    bit lines fall) (power-standby1). Fix: 20 us standbys, tmax 20 ns; the window opens once
