@@ -98,15 +98,18 @@ XMSE3  SAEN   saenb  VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.2u    $ 16 foot gate
 XMSE4  SAEN   saenb  VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 
 * ---- output latch enable: opens once the amplifier has resolved, closes at CLK fall
-* LE = not enrb and not late: enrb falls at CLK rise of a read, late follows it through five
+* LE = not enrb and not late: enrb falls at CLK rise of a read, late follows it through six
 * kit delay gates (0.49-0.53 ns each at ss 1.08 V, 0.36 tt, 0.26-0.29 ff), so LE opens about
-* 2.7 ns after CLK at ss, 1.9 at tt, 1.4 at ff: after the amplifier's resolve (1.75 ns at ss),
-* so Q never shows SAO's precharged 1 on a read of 0. LE falls with enrb at CLK fall.
+* 3.3 ns after CLK at ss, 2.3 at tt, 1.6 at ff. SAO resolves a read of 0 about 0.95 ns after
+* CLK at tt on the schematic column and 1.55 ns at ff on the extracted one (column_read, plus
+* CLK to RWL): the sixth gate holds the latch shut past that, so Q never shows SAO's
+* precharged 1 on a read of 0. LE falls with enrb at CLK fall.
 XDL1   dl1    enrb   VDD    VSS  sg13g2_dlygate4sd3_1
 XDL2   dl2    dl1    VDD    VSS  sg13g2_dlygate4sd3_1
 XDL3   dl3    dl2    VDD    VSS  sg13g2_dlygate4sd3_1
 XDL4   dl4    dl3    VDD    VSS  sg13g2_dlygate4sd3_1
-XDL5   late   dl4    VDD    VSS  sg13g2_dlygate4sd3_1
+XDL5   dl5    dl4    VDD    VSS  sg13g2_dlygate4sd3_1
+XDL6   late   dl5    VDD    VSS  sg13g2_dlygate4sd3_1
 XMLE1  nle    enrb   VDD    VDD  sg13_lv_pmos  w=1.2u   l=0.13u   $ NOR: series PMOS, off stacked at rest
 XMLE2  LE     late   nle    VDD  sg13_lv_pmos  w=1.2u   l=0.13u
 XMLE3  LE     enrb   VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u   $ closes the latches at CLK fall
