@@ -98,18 +98,25 @@ XMSE3  SAEN   saenb  VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.2u    $ 16 foot gate
 XMSE4  SAEN   saenb  VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 
 * ---- output latch enable: opens once the amplifier has resolved, closes at CLK fall
-* LE = not enrb and not late: enrb falls at CLK rise of a read, late follows it through six
-* kit delay gates (0.49-0.53 ns each at ss 1.08 V, 0.36 tt, 0.26-0.29 ff), so LE opens about
-* 3.3 ns after CLK at ss, 2.3 at tt, 1.6 at ff. SAO resolves a read of 0 about 0.95 ns after
-* CLK at tt on the schematic column and 1.55 ns at ff on the extracted one (column_read, plus
-* CLK to RWL): the sixth gate holds the latch shut past that, so Q never shows SAO's
-* precharged 1 on a read of 0. LE falls with enrb at CLK fall.
-XDL1   dl1    enrb   VDD    VSS  sg13g2_dlygate4sd3_1
-XDL2   dl2    dl1    VDD    VSS  sg13g2_dlygate4sd3_1
-XDL3   dl3    dl2    VDD    VSS  sg13g2_dlygate4sd3_1
-XDL4   dl4    dl3    VDD    VSS  sg13g2_dlygate4sd3_1
-XDL5   dl5    dl4    VDD    VSS  sg13g2_dlygate4sd3_1
-XDL6   late   dl5    VDD    VSS  sg13g2_dlygate4sd3_1
+* LE = not enrb and not late: enrb falls at CLK rise of a read, late follows it through four
+* long-channel inverters (0.15/1.2 um both devices: a few fF a node, so 31 fJ a read at tt
+* against 261 fJ for six kit delay gates of the same delay) and two minimum ones that
+* square the edge. LE opens about 3.0 ns after CLK at ss 0 C, 3.6 at ss 70 C, 2.4 at tt and
+* 1.7-2.1 at ff: SAO resolves a read of 0 about 0.95 ns after CLK at tt on the schematic
+* column and near 1.55 ns at ff on the extracted one (column_read plus CLK to RWL), so Q
+* never shows SAO's precharged 1 on a read of 0. LE falls with enrb at CLK fall.
+XMT1P  t1     enrb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
+XMT1N  t1     enrb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
+XMT2P  t2     t1     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
+XMT2N  t2     t1     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
+XMT3P  t3     t2     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
+XMT3N  t3     t2     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
+XMT4P  t4     t3     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
+XMT4N  t4     t3     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
+XMT5P  t5     t4     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMT5N  t5     t4     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
+XMT6P  late   t5     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
+XMT6N  late   t5     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u   $ opens LE
 XMLE1  nle    enrb   VDD    VDD  sg13_lv_pmos  w=1.2u   l=0.13u   $ NOR: series PMOS, off stacked at rest
 XMLE2  LE     late   nle    VDD  sg13_lv_pmos  w=1.2u   l=0.13u
 XMLE3  LE     enrb   VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u   $ closes the latches at CLK fall
