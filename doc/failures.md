@@ -127,12 +127,13 @@ last within each block.
    LE behind four skewed stages (PMOS 0.15/1 um and four-high NMOS stacks into 1x1 um MOS
    loads) to clear SAO's precharged 1 (review F3). A scratch transient of ctrl and the
    decoder at ss 1.08 V 0 C showed each stage taking 1.5-2.5 ns: `late` had not fallen when
-   CLK fell, so LE stayed low and Q would never load. Fix: kit delay gates (dlygate4sd3),
-   five at first (LE 2.71 ns after CLK in the same transient; 1.97 ns at tt in
-   power-read_access2, SAO of a read of 0 down at 0.95 ns), then six once the extracted
-   column (failure 22) put SAO's fall near 1.55 ns after CLK at ff, where five open at about
-   1.4 ns: LE 3.19 ns after CLK at ss 0 C. Six gates add about 38 nA at ff 70 C (a scratch
-   .op of ctrl, decoder and write drivers).
+   CLK fell, so LE stayed low and Q would never load. Second try: kit delay gates
+   (dlygate4sd3), five at first (LE 2.71 ns after CLK in the same transient; 1.97 ns at tt
+   in power-read_access2, SAO of a read of 0 down at 0.95 ns), then six once the extracted
+   column (failure 22) put SAO's fall near 1.55 ns after CLK at ff. Six gates cost 0.26 pJ a
+   read at tt (read energy 1.72 pJ, power-read_energy3) and about 38 nA at ff 70 C. Fix:
+   four 0.15/1.2 um inverters and two minimum ones, the same delay (3.0 ns ss 0 C to 1.7 ns
+   ff 0 C in a scratch screen against the six gates) for 31 fJ a read at tt and 33 nA less.
 24. **The reset release was found at t = 0.** With the inputs behind kit buffers and `uic`,
    the buffers' outputs start high for about 10 ps; topmeas took that as RST_N's release
    and the post scripts of read_energy and standby stopped (power-read_energy1,
