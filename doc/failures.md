@@ -142,4 +142,7 @@ last within each block.
    lines left high fall at 85-90 mV/us, those left low rise to about 0.1 V, and the macro's
    current was still falling (312 nA at 1.6 us, the amplifiers' share 160 to 80 nA as the
    bit lines fall) (power-standby1). Fix: 20 us standbys, tmax 20 ns; the window opens once
-   every read bit line drifts slower than 20 mV/us.
+   every read bit line drifts slower than 20 mV/us. The write drivers' supply behind their
+   header and the write bit lines then float down for another 2 us, and the array's share
+   rises 17 nA as they do (power-standby2): the window waits for them too, 10.6 us after CLK
+   stops at ff 70 C.
