@@ -43,7 +43,7 @@ crossings: all
 	    --out build/signoff/crossings-$$1 | tee build/crossings/$$1.log || rc=1; done; exit $$rc
 
 # The drawn read column: Magic draws it (build/layout/*.mag, column.gds) and the LVS schematic is
-# the column's SPICE without its wire loads. `signoff run signoff/column.toml` judges it.
+# spice/column.sp with its leaf cells. `signoff run signoff/column.toml` judges it.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 column: build/layout/column.gds build/layout/column.spice
@@ -54,7 +54,7 @@ build/layout/column.gds: layout/column.tcl
 	$(PYTHON_EXE) layout/check_rules.py $@
 build/layout/column.spice: spice/column.sp build/xschem/bitcell8t.spice build/xschem/sense_amp.spice
 	@mkdir -p build/layout
-	{ cat build/xschem/bitcell8t.spice build/xschem/sense_amp.spice; grep -v '^C' spice/column.sp; } > $@
+	{ cat build/xschem/bitcell8t.spice build/xschem/sense_amp.spice; cat spice/column.sp; } > $@
 
 # Two drawn columns side by side, extracted (C only): the RBL-to-RBL capacitance that
 # spice/array.sp holds between neighbouring columns.

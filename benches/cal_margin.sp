@@ -6,10 +6,9 @@ victrip cal_margin: calibrate the replica, then the margin of a data column read
 * path (the very gates that time a read in the macro) and the calibration logic in Icarus
 * through d_cosim. Edge 15 reads the data column's word 0, a stored 1 above fifteen cells
 * holding 0. CLK then stays high, so PRE stays off and SAEN and the wordline stay on; half a
-* period after the edge, where the macro's output latch closes, a 60 nA sink ramps RBL down
-* at about 2 mV/ns for V_trip. meas/cal_margin.py takes the margin over that half period.
+* period after the edge, where the macro's output latch closes, a 65 nA sink ramps RBL down
+* at about 1 mV/ns (about 63 fF on the drawn column) for V_trip. meas/cal_margin.py takes the margin over that half period.
 .include spice/ctrl.sp
-.include spice/column.sp
 .include spice/replica_column.sp
 .include spice/decoder.sp
 .include spice/victrip_cal.sp
@@ -42,10 +41,10 @@ CSAO SAO 0 2f                                      $ an output latch's input
 * the data column sees the macro's PRE edge (the injection at PRE's fall depends on it)
 CPRE PRE 0 180f
 CPREB PREB 0 10f
-* trip ramp from half a period after the read edge (tstop is 120 ns after it)
-ITRIP xcol.rbl 0 PWL(0 0 {tstop-115e-9} 0 {tstop-114.9e-9} 60n)
+* trip ramp from half a period after the read edge (tramp, from the stimulus)
+ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
 * the run stops once SAO has fallen through 40 % of VDD on the ramp
-.csparam tramp={tstop-115e-9}
+.csparam tramp={tramp}
 .csparam vstop={0.4*vdd}
 
 * step cap 200p and the read at edge 15, against 100p and edge 21: margin 0.2 mV apart at tt,

@@ -6,10 +6,9 @@ victrip drift: calibrate at 1.1 vdd, step the supply to 0.9 vdd, read a 0 and a 
 * wordline path, the calibration logic) on a supply that calibrates at 1.1 vdd and then falls
 * to 0.9 vdd over two cycles, VDDD with it. The inputs pass through kit buffers on that
 * supply. Edge 21 reads word 1 (a stored 0), edge 22 word 0 (a stored 1); CLK then stays
-* high and a 60 nA sink ramps RBL for V_trip at the new supply. meas/drift.py prints
+* high and a 65 nA sink ramps RBL for V_trip at the new supply. meas/drift.py prints
 * margin_after_mv and bits_wrong (of 2).
 .include spice/ctrl.sp
-.include spice/column.sp
 .include spice/replica_column.sp
 .include spice/decoder.sp
 .include spice/victrip_cal.sp
@@ -47,9 +46,9 @@ XCOL VDD VDD RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 CSAO SAO 0 2f                                      $ an output latch's input
 CPRE PRE 0 180f                                    $ the other 15 columns' amplifiers
 CPREB PREB 0 10f
-* trip ramp from half a period after the second read's edge (tstop is 120 ns after it)
-ITRIP xcol.rbl 0 PWL(0 0 {tstop-115e-9} 0 {tstop-114.9e-9} 60n)
-.csparam tramp={tstop-115e-9}
+* trip ramp from half a period after the second read's edge (tramp, from the stimulus)
+ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
+.csparam tramp={tramp}
 .csparam vstop={0.36*vdd}
 
 .tran 100p {tstop} uic

@@ -31,7 +31,8 @@ CAL_CYCLES_SEEN = 10                      # slowest at the five corners: code 3
 FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
 FIRST_ACCESS_MARGIN = 4 + 2 * 5 + 1       # READY after edge 4 + 2 code, up to code 5
-TRIP_RAMP_TIME = 120e-9  # cal_margin: time after the read for the trip-point ramp
+TRIP_RAMP_TIME = 200e-9  # cal_margin, drift: time after the read for the trip-point ramp
+TRIP_RAMP_START = PERIOD / 2  # ... which starts where the output latch closes
 WORDS, BITS = 16, 16
 
 
@@ -195,14 +196,17 @@ def stimulus(bench):
     if bench in ("cal_margin", "drift"):
         # the data column: the selected cell holds 1, the other fifteen 0 (QB = 1, the worst leakage)
         for a in range(WORDS):
-            lines.append(f".ic v(xcol.xc{a}.q)={'{vdd}' if a == 0 else 0} v(xcol.xc{a}.qb)={0 if a == 0 else '{vdd}'}")
-    # every cell starts in a defined state (kit notes: the operating point leaves cells metastable)
+            lines.append(f".ic v(xcol.xc{a}_q)={'{vdd}' if a == 0 else 0} v(xcol.xc{a}_qb)={0 if a == 0 else '{vdd}'}")
+    # every cell starts in a defined state (kit notes: the operating point leaves cells metastable);
+    # the column is simulated as extracted, where cell k's nodes are xck_q and xck_qb
     for a, word in enumerate(initial_words() if bench not in ("cal_margin", "drift") else []):
         for b in range(BITS):
             bit = word >> b & 1
-            lines.append(f".ic v(xtop.xarr.xcol{b}.xc{a}.q)={'{vdd}' if bit else 0} "
-                         f"v(xtop.xarr.xcol{b}.xc{a}.qb)={0 if bit else '{vdd}'}")
+            lines.append(f".ic v(xtop.xarr.xcol{b}.xc{a}_q)={'{vdd}' if bit else 0} "
+                         f"v(xtop.xarr.xcol{b}.xc{a}_qb)={0 if bit else '{vdd}'}")
     lines.append(f".param tstop={prog.stop:.4e}")
+    if bench in ("cal_margin", "drift"):
+        lines.append(f".param tramp={edge(prog.last_edge) + TRIP_RAMP_START:.4e}")
     return "\n".join(lines) + "\n"
 
 

@@ -8,7 +8,6 @@
 * about 1.6 fF, enough to pull a floating RBL holding a 1 past its trip point while both
 * neighbours fall: second review, case 1). Two drawn columns side by side couple 0.108 fF
 * (make rbl_coupling), held here as 0.12 fF. The column exposes its RBL as XCOLn.RBL.
-.include column.sp
 .subckt array WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15

@@ -1,7 +1,8 @@
-* column: one bit of the array. Sixteen 8T cells on one read bit line (RBL) and one pair of
-* write bit lines, and the column's sense amplifier with its trim legs. Wire loads stand in for
-* the drawn column until it replaces this netlist. The sense amplifier has its own supply
-* branch (VDDSA) so that benches read its current apart from the cells'.
+* ------------------------------------------------------------------------------------------
+* column.sp    One bit of the array: 16 cells and a sense amplifier
+* ------------------------------------------------------------------------------------------
+* The drawn column's LVS schematic (layout/column.tcl); benches simulate its extraction. The
+* sense amplifier has its own supply branch (VDDSA) so that benches read its current apart.
 .subckt column WBL WBLB RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SAO PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VDDSA VSS
 XC0 WBL WBLB WWL0 RWL0 RBL VDD VSS bitcell8t
@@ -21,8 +22,4 @@ XC13 WBL WBLB WWL13 RWL13 RBL VDD VSS bitcell8t
 XC14 WBL WBLB WWL14 RWL14 RBL VDD VSS bitcell8t
 XC15 WBL WBLB WWL15 RWL15 RBL VDD VSS bitcell8t
 XSA RBL SAO PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDDSA VSS sense_amp
-* wire loads until drawn: 16 cell pitches of metal, about 0.15 fF/um over 40 um each
-CRBL RBL VSS 6f
-CWBL WBL VSS 6f
-CWBLB WBLB VSS 6f
 .ends column

@@ -22,5 +22,5 @@ XR13 VSS VDD VDD VSS RBL VDD VSS bitcell8t        $ Q = 0, QB = 1, access off
 XR14 VSS VDD VDD VSS RBL VDD VSS bitcell8t        $ Q = 0, QB = 1, access off
 XR15 VSS VDD VDD VSS RBL VDD VSS bitcell8t        $ Q = 0, QB = 1, access off
 XSA RBL REPOUT PRER PREBR SAENR TRIM0 TRIM1 TRIM2 VDDSA VSS sense_amp_rep
-CRBL RBL VSS 6f                                    $ the same wire as a data column
+CRBL RBL VSS 31.6f                                 $ the drawn column's RBL wiring, extracted
 .ends replica_column

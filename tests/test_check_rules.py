@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402  (from PyPI in CI)
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import check_rules  # noqa: E402
 
