@@ -90,3 +90,34 @@ build/tb_victrip_cal.vvp: rtl/victrip_cal.sv tests/logic/tb_victrip_cal.sv
 
 clean:
 	rm -rf build spec
+
+# ---------------------------------------------------------------- sense amplifier checks
+# sense_amp_rep differs from sense_amp in one device only (the replica's offset); any other
+# difference between the two netlists fails `make netlists`.
+REP_DEVICE := XMN3B
+netlists: build/xschem/sense_amp_rep.same
+build/xschem/sense_amp_rep.same: build/xschem/sense_amp.spice build/xschem/sense_amp_rep.spice
+	@strip() { grep -v -e '^\*\* sch_path:' -e '^\.subckt ' -e '^$(REP_DEVICE) ' $$1; }; \
+	if ! diff <(strip build/xschem/sense_amp.spice) <(strip build/xschem/sense_amp_rep.spice); then \
+	  echo "sense_amp_rep differs from sense_amp beyond $(REP_DEVICE)"; exit 1; fi; \
+	a=$$(grep '^$(REP_DEVICE) ' build/xschem/sense_amp.spice); \
+	b=$$(grep '^$(REP_DEVICE) ' build/xschem/sense_amp_rep.spice); \
+	if [ -z "$$a" ] || [ -z "$$b" ] || [ "$$a" = "$$b" ]; then \
+	  echo "sense_amp_rep: $(REP_DEVICE) missing or equal to the data amplifier's"; exit 1; fi; \
+	touch $@
+
+# sa_loop's opened clamp loop: sense_amp with the transfer gate's RBL-side terminals (devices
+# gated by PRE or PREB between X and RBL) brought out as T, and column_cut, the column of
+# spice/column.sp with that amplifier in place of its own and RBL and T as its first ports.
+stim: build/sa_cut.spice
+build/sa_cut.spice: build/xschem/sense_amp.spice spice/column.sp
+	@mkdir -p build
+	awk '/^\.subckt sense_amp /{ $$2 = "sa_cut"; $$3 = "RBL T" } \
+	  /^X/ && ($$3 == "PRE" || $$3 == "PREB") && (($$2 == "X" && $$4 == "RBL") || ($$2 == "RBL" && $$4 == "X")) \
+	    { if ($$2 == "RBL") $$2 = "T"; else $$4 = "T"; n++ } \
+	  { print } END { if (n < 2) { print "sa_cut: no transfer gate found" > "/dev/stderr"; exit 1 } }' \
+	  build/xschem/sense_amp.spice > $@
+	awk '/^\.subckt column /{ $$2 = "column_cut RBL T"; n++ } \
+	  /^XSA / && $$NF == "sense_amp" { $$2 = "RBL T"; $$NF = "sa_cut"; m++ } \
+	  { print } END { if (n != 1 || m != 1) { print "column_cut: no column or amplifier found" > "/dev/stderr"; exit 1 } }' \
+	  spice/column.sp >> $@

@@ -1,71 +1,89 @@
-* sa_loop: small-signal stability of the precharge clamp loop, PRE and SAEN on
-* The clamp is a one-node loop: RBL -> inverter -> X -> transfer gate -> RBL. It has no series
-* point outside the cell, so sa_cut below is sense_amp with the transfer gate's RBL side (MN3,
-* MN3B, MP3) brought out as T; every device and size is the schematic's (xschem/sense_amp.sch).
-* A real sense_amp on the same load checks the copy: its clamp level must equal the cut copy's
-* within 1 mV, or no figure is printed. The loop is closed at DC through a 0 V source between
-* T and RBL and opened by Middlebrook's double injection at that point (a voltage run and a
-* current run), so the operating point is the clamp's own. Codes 0 and 7: the least and the
-* most leg conductance. Prints phase_margin_deg (worst), and the unity-gain frequency of each.
-.subckt sa_cut RBL T SAO PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS
-XMP1 X RBL VDD VDD sg13_lv_pmos w=0.15u l=0.7u
-XMN1 X RBL NS VSS sg13_lv_nmos w=2u l=1u
-XMN2 NS SAEN VSS VSS sg13_lv_nmos w=0.15u l=0.7u
-XMN3 X PRE T VSS sg13_lv_nmos w=0.6u l=0.4u
-XMN3B X PRE T VSS sg13_lv_nmos w=0.3u l=0.13u
-XMP3 X PREB T VDD sg13_lv_pmos w=0.15u l=0.13u
-XMB NB VDD VDD VSS sg13_lv_nmos w=0.15u l=12.0u
-XMBS RBL PRE NB VSS sg13_lv_nmos w=0.15u l=0.5u
-XML00 N00 TRIM0 VDD VSS sg13_lv_nmos w=0.5u l=1.2u
-XMS00 RBL PRE N00 VSS sg13_lv_nmos w=0.15u l=0.5u
-XML10 N10 TRIM1 VDD VSS sg13_lv_nmos w=0.5u l=1.2u
-XMS10 RBL PRE N10 VSS sg13_lv_nmos w=0.15u l=0.5u
-XML11 N11 TRIM1 VDD VSS sg13_lv_nmos w=0.5u l=1.2u
-XMS11 RBL PRE N11 VSS sg13_lv_nmos w=0.15u l=0.5u
-XML20 N20 TRIM2 VDD VSS sg13_lv_nmos w=0.5u l=1.2u
-XMS20 RBL PRE N20 VSS sg13_lv_nmos w=0.15u l=0.5u
-XML21 N21 TRIM2 VDD VSS sg13_lv_nmos w=0.5u l=1.2u
-XMS21 RBL PRE N21 VSS sg13_lv_nmos w=0.15u l=0.5u
-XML22 N22 TRIM2 VDD VSS sg13_lv_nmos w=0.5u l=1.2u
-XMS22 RBL PRE N22 VSS sg13_lv_nmos w=0.15u l=0.5u
-XML23 N23 TRIM2 VDD VSS sg13_lv_nmos w=0.5u l=1.2u
-XMS23 RBL PRE N23 VSS sg13_lv_nmos w=0.15u l=0.5u
-XMP4 X SAO F VDD sg13_lv_pmos w=0.15u l=0.5u
-XMP5 F PRE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XMP6 SAO X VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMN6 SAO X NS6 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMN7 NS6 PREB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends
+victrip sa_loop: small-signal stability of the precharge clamp loop
+* ------------------------------------------------------------------------------------------
+* sa_loop.sp    Clamp loop gain and phase margin, codes 0 and 7
+* ------------------------------------------------------------------------------------------
+* The clamp is a one-node loop: RBL -> inverter -> X -> transfer gate -> RBL, with no series
+* point outside the cell. build/sa_cut.spice (make stim) derives it from the built netlist
+* build/xschem/sense_amp.spice: sa_cut is sense_amp with the transfer gate's RBL side brought
+* out as T, column_cut the column of spice/column.sp around it, so every device is the
+* schematic's. spice/column.sp is the LVS schematic and carries no wiring: the cut's RBL gets
+* the drawn column's RBL wiring as one capacitor (31.6 fF, the column's extraction), the real
+* column beside each is the extraction itself and checks the cut: its clamp level must equal
+* the cut one's within 1 mV, or no figure is printed. The loop is closed at DC by a
+* 0 V source between T and RBL and opened by Middlebrook's double injection there (a voltage
+* run and a current run), so the operating point is the clamp's own. Codes 0 and 7: the least
+* and the most leg conductance. PRE, PREB and SAEN come from ctrl's phase generator held in
+* the precharge phase (CLK low, CE high) with sixteen amplifiers on them.
+.include spice/ctrl.sp
+.include build/sa_cut.spice
 
-vdd vdd 0 {vdd}
-vpre pre 0 {vdd}
-vpreb preb 0 0
-vsaen saen 0 {vdd}
-vhi hi 0 {vdd}
-* code 0
-xc0 r0 t0 sc0 pre preb saen 0 0 0 vdd 0 sa_cut
-vi0 r0 t0 dc 0 ac 0
-ii0 0 r0 dc 0 ac 0
-cl0 r0 0 25f
-xj0 r0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xr0 q0 sq0 pre preb saen 0 0 0 vdd 0 sense_amp
-cq0 q0 0 25f
-xjq0 q0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* code 7
-xc7 r7 t7 sc7 pre preb saen hi hi hi vdd 0 sa_cut
-vi7 r7 t7 dc 0 ac 0
-ii7 0 r7 dc 0 ac 0
-cl7 r7 0 25f
-xj7 r7 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xr7 q7 sq7 pre preb saen hi hi hi vdd 0 sense_amp
-cq7 q7 0 25f
-xjq7 q7 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
+* ---- supplies
+VDD    VDD    0  {vdd}
+VBENCH vbench 0  {vdd}                              $ the bench's own logic supply
+
+* ---- ctrl's phase generator in the precharge phase
+XBCLK  CLK    0      vbench 0  sg13g2_buf_4         $ CLK low
+XBCE   CE     vbench vbench 0  sg13g2_buf_1         $ CE high
+XBWE   WE     0      vbench 0  sg13g2_buf_1         $ a read
+XBRDY  READY  vbench vbench 0  sg13g2_buf_1         $ calibration done
+XPH    CLK CE WE READY 0 0 ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
++      PRER PREBR SAENR RWLR VDD 0 ctrl_phase
+
+* ---- code 0: the cut column and its real twin; cells hold 0 (QB = 1: the worst leakage)
+XC0    r0 t0 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sc0 PRE PREB SAEN 0 0 0 VDD VDD 0 column_cut
+CW0    r0 0 31.6f                                   $ the drawn RBL's wiring (extraction)
+VI0    r0 t0 DC 0 AC 0                              $ voltage injection
+II0    0  r0 DC 0 AC 0                              $ current injection
+XQ0    0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sq0 PRE PREB SAEN 0 0 0 VDD VDD 0 column
+
+* ---- code 7
+XC7    r7 t7 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sc7 PRE PREB SAEN VDD VDD VDD VDD VDD 0 column_cut
+CW7    r7 0 31.6f                                   $ the drawn RBL's wiring (extraction)
+VI7    r7 t7 DC 0 AC 0
+II7    0  r7 DC 0 AC 0
+XQ7    0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sq7 PRE PREB SAEN VDD VDD VDD VDD VDD 0 column
+
+* ---- the other twelve amplifiers on PRE and PREB, on their own bit-line loads
+XL0    rl0  sl0  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL1    rl1  sl1  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL2    rl2  sl2  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL3    rl3  sl3  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL4    rl4  sl4  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL5    rl5  sl5  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL6    rl6  sl6  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL7    rl7  sl7  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL8    rl8  sl8  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL9    rl9  sl9  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL10   rl10 sl10 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+XL11   rl11 sl11 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CLR    rl0 0 20f
+CLR1   rl1 0 20f
+CLR2   rl2 0 20f
+CLR3   rl3 0 20f
+CLR4   rl4 0 20f
+CLR5   rl5 0 20f
+CLR6   rl6 0 20f
+CLR7   rl7 0 20f
+CLR8   rl8 0 20f
+CLR9   rl9 0 20f
+CLR10  rl10 0 20f
+CLR11  rl11 0 20f
+
+* ---- analysis
 .control
 op
 let lv0 = 1e3 * v(r0)
 let lv7 = 1e3 * v(r7)
-let d0 = abs(v(r0) - v(q0))
-let d7 = abs(v(r7) - v(q7))
+let d0 = abs(v(r0) - v(xq0.rbl))
+let d7 = abs(v(r7) - v(xq7.rbl))
 echo level_code0_mv = $&lv0
 echo level_code7_mv = $&lv7
 let dmax = 1e3 * d0

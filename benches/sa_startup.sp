@@ -1,64 +1,128 @@
-* sa_startup: the precharge clamp reached from RBL = 0 and from RBL = VDD, codes 1 to 7
-* Two sense_amps per code on equal RBL loads, one starting from 0 V (a bit line a read-0
-* has just discharged) and one from VDD (a floated-up or written line). SAEN rises first, then
-* PRE holds for 5 ns, the low phase at 100 MHz. The residual is the largest difference of
-* the two RBL levels at the end of PRE over codes 1..7 (the codes calibration can use): any
-* part of it not settled in a data column but settled in the replica is column offset.
-* RBL load as in trim: 25 fF of wire plus the drains of 16 read-access devices (gates off).
-vpre pre 0 pwl(0 0 0.5n 0 0.58n {vdd} 5.5n {vdd} 5.58n 0)
-vpreb preb 0 pwl(0 {vdd} 0.5n {vdd} 0.58n 0 5.5n 0 5.58n {vdd})
-vsaen saen 0 pwl(0 0 0.2n 0 0.28n {vdd})
-vhi hi 0 {vdd}
-vdd vdd 0 {vdd}
-xsl1 rl1 saol1 pre preb saen hi 0 0 vdd 0 sense_amp
-cl1 rl1 0 25f
-xjl1 rl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsh1 rh1 saoh1 pre preb saen hi 0 0 vdd 0 sense_amp
-ch1 rh1 0 25f
-xjh1 rh1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsl2 rl2 saol2 pre preb saen 0 hi 0 vdd 0 sense_amp
-cl2 rl2 0 25f
-xjl2 rl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsh2 rh2 saoh2 pre preb saen 0 hi 0 vdd 0 sense_amp
-ch2 rh2 0 25f
-xjh2 rh2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsl3 rl3 saol3 pre preb saen hi hi 0 vdd 0 sense_amp
-cl3 rl3 0 25f
-xjl3 rl3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsh3 rh3 saoh3 pre preb saen hi hi 0 vdd 0 sense_amp
-ch3 rh3 0 25f
-xjh3 rh3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsl4 rl4 saol4 pre preb saen 0 0 hi vdd 0 sense_amp
-cl4 rl4 0 25f
-xjl4 rl4 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsh4 rh4 saoh4 pre preb saen 0 0 hi vdd 0 sense_amp
-ch4 rh4 0 25f
-xjh4 rh4 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsl5 rl5 saol5 pre preb saen hi 0 hi vdd 0 sense_amp
-cl5 rl5 0 25f
-xjl5 rl5 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsh5 rh5 saoh5 pre preb saen hi 0 hi vdd 0 sense_amp
-ch5 rh5 0 25f
-xjh5 rh5 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsl6 rl6 saol6 pre preb saen 0 hi hi vdd 0 sense_amp
-cl6 rl6 0 25f
-xjl6 rl6 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsh6 rh6 saoh6 pre preb saen 0 hi hi vdd 0 sense_amp
-ch6 rh6 0 25f
-xjh6 rh6 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsl7 rl7 saol7 pre preb saen hi hi hi vdd 0 sense_amp
-cl7 rl7 0 25f
-xjl7 rl7 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-xsh7 rh7 saoh7 pre preb saen hi hi hi vdd 0 sense_amp
-ch7 rh7 0 25f
-xjh7 rh7 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* start states: held by .ic for the operating point, released at t = 0
-.ic v(rl1)=0 v(rh1)={vdd} v(rl2)=0 v(rh2)={vdd} v(rl3)=0 v(rh3)={vdd} v(rl4)=0
-.ic v(rh4)={vdd} v(rl5)=0 v(rh5)={vdd} v(rl6)=0 v(rh6)={vdd} v(rl7)=0 v(rh7)={vdd}
+victrip sa_startup: the precharge clamp reached from RBL = 0 and from RBL = VDD
+* ------------------------------------------------------------------------------------------
+* sa_startup.sp    Precharge start-up from both rails, codes 1..7
+* ------------------------------------------------------------------------------------------
+* Two columns per code (the drawn column's extraction, its own RBL), one starting from 0 V (a bit
+* line a read-0 has just discharged), one from VDD (a floated-up line). PRE comes from ctrl's
+* phase generator with sixteen amplifiers on it, in the shortest precharge the macro makes:
+* the first access after standby, CE rising 5 ns before the first CLK edge (4.46 ns of PRE at
+* ss). meas/sa_startup.py prints the largest difference of the two levels at the end of PRE
+* over codes 1..7, the codes calibration can use.
+.include spice/ctrl.sp
+
+* ---- supplies
+VDD    VDD    0  {vdd}
+VBENCH vbench 0  {vdd}                              $ the bench's own logic supply
+
+* ---- stimulus: CLK stopped low (standby), CE rises at 1 ns, the first edge at 6 ns
+VCLKS  clks   0  PWL(0 0 5.95n 0 6.05n {vdd})
+VCES   ces    0  PWL(0 0 0.95n 0 1.05n {vdd})
+XBCLK  CLK    clks   vbench 0  sg13g2_buf_4         $ CLK through a kit buffer
+XBCE   CE     ces    vbench 0  sg13g2_buf_1
+XBWE   WE     0      vbench 0  sg13g2_buf_1         $ a read
+XBRDY  READY  vbench vbench 0  sg13g2_buf_1         $ calibration done
+
+* ---- ctrl's phase generator (replica enables low)
+XPH    CLK CE WE READY 0 0 ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
++      PRER PREBR SAENR RWLR VDD 0 ctrl_phase
+
+* ---- columns: codes 1..7 from 0 V (XL) and from VDD (XH); cells hold 0 (QB = 1, the read
+* driver on: the worst leakage), forced through the write port; every wordline off
+XCl1   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saol1 PRE PREB SAEN VDD 0 0 VDD VDD 0 column
+CSAOl1 saol1 0 2f                                   $ an output latch's input
+XCl2   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saol2 PRE PREB SAEN 0 VDD 0 VDD VDD 0 column
+CSAOl2 saol2 0 2f                                   $ an output latch's input
+XCl3   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saol3 PRE PREB SAEN VDD VDD 0 VDD VDD 0 column
+CSAOl3 saol3 0 2f                                   $ an output latch's input
+XCl4   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saol4 PRE PREB SAEN 0 0 VDD VDD VDD 0 column
+CSAOl4 saol4 0 2f                                   $ an output latch's input
+XCl5   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saol5 PRE PREB SAEN VDD 0 VDD VDD VDD 0 column
+CSAOl5 saol5 0 2f                                   $ an output latch's input
+XCl6   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saol6 PRE PREB SAEN 0 VDD VDD VDD VDD 0 column
+CSAOl6 saol6 0 2f                                   $ an output latch's input
+XCl7   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saol7 PRE PREB SAEN VDD VDD VDD VDD VDD 0 column
+CSAOl7 saol7 0 2f                                   $ an output latch's input
+XCh1   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saoh1 PRE PREB SAEN VDD 0 0 VDD VDD 0 column
+CSAOh1 saoh1 0 2f                                   $ an output latch's input
+XCh2   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saoh2 PRE PREB SAEN 0 VDD 0 VDD VDD 0 column
+CSAOh2 saoh2 0 2f                                   $ an output latch's input
+XCh3   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saoh3 PRE PREB SAEN VDD VDD 0 VDD VDD 0 column
+CSAOh3 saoh3 0 2f                                   $ an output latch's input
+XCh4   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saoh4 PRE PREB SAEN 0 0 VDD VDD VDD 0 column
+CSAOh4 saoh4 0 2f                                   $ an output latch's input
+XCh5   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saoh5 PRE PREB SAEN VDD 0 VDD VDD VDD 0 column
+CSAOh5 saoh5 0 2f                                   $ an output latch's input
+XCh6   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saoh6 PRE PREB SAEN 0 VDD VDD VDD VDD 0 column
+CSAOh6 saoh6 0 2f                                   $ an output latch's input
+XCh7   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      saoh7 PRE PREB SAEN VDD VDD VDD VDD VDD 0 column
+CSAOh7 saoh7 0 2f                                   $ an output latch's input
+
+* ---- the other two amplifiers on PRE and PREB, on their own bit-line loads
+XX0    rx0 sx0 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CX0    rx0 0 20f
+XX1    rx1 sx1 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CX1    rx1 0 20f
+
+* ---- start states: each RBL held at 0 V or at VDD by an ideal switch until 1.5 ns, 0.6 ns
+* before PRE rises. The run starts with uic (the operating point with the bit lines held by
+* .ic failed at tt, timestep too small), so every other node settles in the first ns first.
+VHOLD  hold   0  PWL(0 {vdd} 1.5n {vdd} 1.55n 0)
+.model hold sw vt={vdd/2} vh=0 ron=100 roff=1e13
+SL1    xcl1.rbl 0   hold 0 hold
+SH1    xch1.rbl VDD hold 0 hold
+SL2    xcl2.rbl 0   hold 0 hold
+SH2    xch2.rbl VDD hold 0 hold
+SL3    xcl3.rbl 0   hold 0 hold
+SH3    xch3.rbl VDD hold 0 hold
+SL4    xcl4.rbl 0   hold 0 hold
+SH4    xch4.rbl VDD hold 0 hold
+SL5    xcl5.rbl 0   hold 0 hold
+SH5    xch5.rbl VDD hold 0 hold
+SL6    xcl6.rbl 0   hold 0 hold
+SH6    xch6.rbl VDD hold 0 hold
+SL7    xcl7.rbl 0   hold 0 hold
+SH7    xch7.rbl VDD hold 0 hold
+.ic v(xcl1.rbl)=0 v(xch1.rbl)={vdd} v(xcl2.rbl)=0 v(xch2.rbl)={vdd}
+.ic v(xcl3.rbl)=0 v(xch3.rbl)={vdd} v(xcl4.rbl)=0 v(xch4.rbl)={vdd}
+.ic v(xcl5.rbl)=0 v(xch5.rbl)={vdd} v(xcl6.rbl)=0 v(xch6.rbl)={vdd}
+.ic v(xcl7.rbl)=0 v(xch7.rbl)={vdd}
+
+* ---- analysis
+.tran 20p 7n uic
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 6n
-wrdata sa_startup.txt v(pre) v(rl1) v(rh1) v(rl2) v(rh2) v(rl3) v(rh3) v(rl4) v(rh4) v(rl5) v(rh5) v(rl6) v(rh6) v(rl7) v(rh7)
+option numdgt=7
+save v(clk) v(pre) v(xcl1.rbl) v(xch1.rbl) v(xcl2.rbl) v(xch2.rbl) v(xcl3.rbl) v(xch3.rbl) v(xcl4.rbl) v(xch4.rbl) v(xcl5.rbl) v(xch5.rbl) v(xcl6.rbl) v(xch6.rbl) v(xcl7.rbl) v(xch7.rbl)
+run
+wrdata sa_startup.txt v(clk) v(pre) v(xcl1.rbl) v(xch1.rbl) v(xcl2.rbl) v(xch2.rbl) v(xcl3.rbl) v(xch3.rbl) v(xcl4.rbl) v(xch4.rbl) v(xcl5.rbl) v(xch5.rbl) v(xcl6.rbl) v(xch6.rbl) v(xcl7.rbl) v(xch7.rbl)
 .endc
 .end

@@ -1,84 +1,122 @@
-* trim: one sense_amp per trim code on its read bit line, in a read's own timing
-* Measures, per code 0..7, the RBL level 175 ps after PRE falls (when a wordline would cross
-* VDD/2) with no cell discharging, and the supply current over the last ns of the 5 ns PRE.
-* Two more amplifiers, precharged at code 7, are then ramped down by a small constant current
-* (10 and 5 mV/ns) to find the trip point V_trip where SAO crosses VDD/2. A second read cycle
-* turns a 10 uA cell current on 150 ps after PRE falls, for the resolve time at each code.
-* RBL load: 25 fF of wire plus the drains of the 16 read-access devices (W=0.3u, gates off).
-vpre pre 0 pwl(0 0 0.5n 0 0.58n {vdd} 5.5n {vdd} 5.58n 0 10.5n 0 10.58n {vdd} 15.5n {vdd} 15.58n 0)
-vpreb preb 0 pwl(0 {vdd} 0.5n {vdd} 0.58n 0 5.5n 0 5.58n {vdd} 10.5n {vdd} 10.58n 0 15.5n 0 15.58n {vdd})
-vsaen saen 0 pwl(0 0 0.2n 0 0.28n {vdd})
-vhi hi 0 {vdd}
-* trip amplifiers: one precharge only
-vpret pret 0 pwl(0 0 0.5n 0 0.58n {vdd} 5.5n {vdd} 5.58n 0)
-vprebt prebt 0 pwl(0 {vdd} 0.5n {vdd} 0.58n 0 5.5n 0 5.58n {vdd})
-vdd0 vdd0 0 {vdd}
-xsa0 rbl0 sao0 pre preb saen 0 0 0 vdd0 0 sense_amp
-c0 rbl0 0 25f
-xj0 rbl0 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell0 rbl0 0 pwl(0 0 15.65n 0 15.67n 10u)
-vdd1 vdd1 0 {vdd}
-xsa1 rbl1 sao1 pre preb saen hi 0 0 vdd1 0 sense_amp
-c1 rbl1 0 25f
-xj1 rbl1 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell1 rbl1 0 pwl(0 0 15.65n 0 15.67n 10u)
-vdd2 vdd2 0 {vdd}
-xsa2 rbl2 sao2 pre preb saen 0 hi 0 vdd2 0 sense_amp
-c2 rbl2 0 25f
-xj2 rbl2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell2 rbl2 0 pwl(0 0 15.65n 0 15.67n 10u)
-vdd3 vdd3 0 {vdd}
-xsa3 rbl3 sao3 pre preb saen hi hi 0 vdd3 0 sense_amp
-c3 rbl3 0 25f
-xj3 rbl3 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell3 rbl3 0 pwl(0 0 15.65n 0 15.67n 10u)
-vdd4 vdd4 0 {vdd}
-xsa4 rbl4 sao4 pre preb saen 0 0 hi vdd4 0 sense_amp
-c4 rbl4 0 25f
-xj4 rbl4 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell4 rbl4 0 pwl(0 0 15.65n 0 15.67n 10u)
-vdd5 vdd5 0 {vdd}
-xsa5 rbl5 sao5 pre preb saen hi 0 hi vdd5 0 sense_amp
-c5 rbl5 0 25f
-xj5 rbl5 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell5 rbl5 0 pwl(0 0 15.65n 0 15.67n 10u)
-vdd6 vdd6 0 {vdd}
-xsa6 rbl6 sao6 pre preb saen 0 hi hi vdd6 0 sense_amp
-c6 rbl6 0 25f
-xj6 rbl6 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell6 rbl6 0 pwl(0 0 15.65n 0 15.67n 10u)
-vdd7 vdd7 0 {vdd}
-xsa7 rbl7 sao7 pre preb saen hi hi hi vdd7 0 sense_amp
-c7 rbl7 0 25f
-xj7 rbl7 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* cell: 10 uA read current from 15.65 ns (second cycle)
-icell7 rbl7 0 pwl(0 0 15.65n 0 15.67n 10u)
-vddta vddta 0 {vdd}
-xsta rta saota pret prebt saen hi hi 0 vddta 0 sense_amp
-cta rta 0 25f
-xjta rta 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* ramp: 0.25u into about 28 fF
-ita rta 0 pwl(0 0 6n 0 6.1n 0.25u)
-vddtb vddtb 0 {vdd}
-xstb rtb saotb pret prebt saen hi hi 0 vddtb 0 sense_amp
-ctb rtb 0 25f
-xjtb rtb 0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=16
-* ramp: 0.125u into about 28 fF
-itb rtb 0 pwl(0 0 6n 0 6.1n 0.125u)
+victrip trim: precharge level per trim code on the column's own RBL, driven by ctrl's phases
+* ------------------------------------------------------------------------------------------
+* trim.sp    Precharge level, steps and PRE current per trim code
+* ------------------------------------------------------------------------------------------
+.include spice/ctrl.sp
+* column: the drawn column's extraction (victrip.toml's cell column), its own RBL wiring
+
+* ---- supplies
+VDD    VDD    0  {vdd}
+VBENCH vbench 0  {vdd}                              $ the bench's own logic supply
+
+* ---- stimulus: 100 MHz CLK, 100 ps edges, held high after edge 5 (45 ns)
+* edge 3 (25 ns) is a write cycle: PRE falls, no wordline, the level is read
+* edge 4 (35 ns) reads the stored 0 of word 0: resolve time
+* edge 5 (45 ns) is a write cycle and CLK stays high: PRE off, SAEN on, the trip ramp
+VCLKS  clks   0  PWL(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0 14.95n 0 15.05n {vdd} 19.95n {vdd}
++                 20.05n 0 24.95n 0 25.05n {vdd} 29.95n {vdd} 30.05n 0 34.95n 0 35.05n {vdd}
++                 39.95n {vdd} 40.05n 0 44.95n 0 45.05n {vdd})
+VWES   wes    0  PWL(0 {vdd} 31n {vdd} 31.1n 0 41n 0 41.1n {vdd})
+XBCLK  CLK    clks   vbench 0  sg13g2_buf_4         $ CLK through a kit buffer
+XBWE   WE     wes    vbench 0  sg13g2_buf_1
+XBCE   CE     vbench vbench 0  sg13g2_buf_1         $ CE held high
+XBRDY  READY  vbench vbench 0  sg13g2_buf_1         $ calibration done
+
+* ---- ctrl's phase generator (replica enables low)
+XPH    CLK CE WE READY 0 0 ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
++      PRER PREBR SAENR RWLR VDD 0 ctrl_phase
+XWL    VDD ENR RWL0 VDD 0 wl_driver                 $ word 0's wordline across the columns
+CRWL   RWL0 0 6f                                    $ 7 more columns' read-access gates and wire
+
+* ---- columns: codes 0..7 and a second code 3 for the slow trip ramp
+* cells 1..15 store 1 (write port held open on WBL = VDD, WBLB = 0); cell 0 stores 0 (.ic)
+VSA0   vsa0  0  {vdd}                              $ amplifier's own supply branch
+XC0    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao0 PRE PREB SAEN 0 0 0 VDD vsa0 0 column
+CSAO0 sao0 0 2f                                    $ an output latch's input
+VSA1   vsa1  0  {vdd}                              $ amplifier's own supply branch
+XC1    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao1 PRE PREB SAEN VDD 0 0 VDD vsa1 0 column
+CSAO1 sao1 0 2f                                    $ an output latch's input
+VSA2   vsa2  0  {vdd}                              $ amplifier's own supply branch
+XC2    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao2 PRE PREB SAEN 0 VDD 0 VDD vsa2 0 column
+CSAO2 sao2 0 2f                                    $ an output latch's input
+VSA3   vsa3  0  {vdd}                              $ amplifier's own supply branch
+XC3    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao3 PRE PREB SAEN VDD VDD 0 VDD vsa3 0 column
+CSAO3 sao3 0 2f                                    $ an output latch's input
+VSA4   vsa4  0  {vdd}                              $ amplifier's own supply branch
+XC4    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao4 PRE PREB SAEN 0 0 VDD VDD vsa4 0 column
+CSAO4 sao4 0 2f                                    $ an output latch's input
+VSA5   vsa5  0  {vdd}                              $ amplifier's own supply branch
+XC5    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao5 PRE PREB SAEN VDD 0 VDD VDD vsa5 0 column
+CSAO5 sao5 0 2f                                    $ an output latch's input
+VSA6   vsa6  0  {vdd}                              $ amplifier's own supply branch
+XC6    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao6 PRE PREB SAEN 0 VDD VDD VDD vsa6 0 column
+CSAO6 sao6 0 2f                                    $ an output latch's input
+VSA7   vsa7  0  {vdd}                              $ amplifier's own supply branch
+XC7    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao7 PRE PREB SAEN VDD VDD VDD VDD vsa7 0 column
+CSAO7 sao7 0 2f                                    $ an output latch's input
+VSA8   vsa8  0  {vdd}                              $ amplifier's own supply branch
+XC8    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++      sao8 PRE PREB SAEN VDD VDD 0 VDD vsa8 0 column
+CSAO8 sao8 0 2f                                    $ an output latch's input
+
+* ---- the other seven amplifiers on PRE and PREB, on their own bit-line loads
+XL0    rl0 sl0 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CL0    rl0 0 30f
+XL1    rl1 sl1 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CL1    rl1 0 30f
+XL2    rl2 sl2 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CL2    rl2 0 30f
+XL3    rl3 sl3 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CL3    rl3 0 30f
+XL4    rl4 sl4 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CL4    rl4 0 30f
+XL5    rl5 sl5 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CL5    rl5 0 30f
+XL6    rl6 sl6 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
+CL6    rl6 0 30f
+
+* ---- trip ramp: RBL sinks from 48 ns, about 2 mV/ns on codes 0..7 and 1 mV/ns on the second
+* code 3 (130 and 65 nA into the drawn column's 63 fF; cal_margin's rate), to 300 ns
+IR0    xc0.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR1    xc1.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR2    xc2.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR3    xc3.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR4    xc4.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR5    xc5.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR6    xc6.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR7    xc7.rbl 0 PWL(0 0 48n 0 48.1n 130n)
+IR8    xc8.rbl 0 PWL(0 0 48n 0 48.1n 65n)
+
+* ---- word 0 stores 0 in every column
+.ic v(xc0.xc0_q)=0 v(xc0.xc0_qb)={vdd} v(xc1.xc0_q)=0 v(xc1.xc0_qb)={vdd} v(xc2.xc0_q)=0 v(xc2.xc0_qb)={vdd}
+.ic v(xc3.xc0_q)=0 v(xc3.xc0_qb)={vdd} v(xc4.xc0_q)=0 v(xc4.xc0_qb)={vdd} v(xc5.xc0_q)=0 v(xc5.xc0_qb)={vdd}
+.ic v(xc6.xc0_q)=0 v(xc6.xc0_qb)={vdd} v(xc7.xc0_q)=0 v(xc7.xc0_qb)={vdd} v(xc8.xc0_q)=0 v(xc8.xc0_qb)={vdd}
+
+* ---- analysis
+.tran 100p 300n
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 25n
-wrdata trim_codes.txt v(pre) v(rbl0) v(sao0) i(vdd0) v(rbl1) v(sao1) i(vdd1) v(rbl2) v(sao2) i(vdd2) v(rbl3) v(sao3) i(vdd3) v(rbl4) v(sao4) i(vdd4) v(rbl5) v(sao5) i(vdd5) v(rbl6) v(sao6) i(vdd6) v(rbl7) v(sao7) i(vdd7)
-tran 50p 140n
-wrdata trim_ramp.txt v(pret) v(rta) v(saota) v(rtb) v(saotb)
-
+option numdgt=7
+save v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8)
+run
+wrdata trim.txt v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8)
 .endc
 .end

@@ -1,7 +1,7 @@
 """sa_startup: the precharge clamp reached from RBL = 0 and from RBL = VDD.
 
 Reads sa_startup.txt from $SIGNOFF_DIR (written by benches/sa_startup.sp): per code 1..7 the
-RBL of an amplifier started at 0 V (rl<k>) and of one started at VDD (rh<k>). At the end of
+RBL of a column started at 0 V (xcl<k>.rbl) and of one started at VDD (xch<k>.rbl). At the end of
 PRE (100 ps before PRE falls through VDD/2) it prints the largest |difference| over the codes,
 residual_mv, that code, and its two levels. Anything unmeasurable ends with a MeasureError,
 a non-zero exit and no figure.
@@ -28,8 +28,8 @@ def measure(folder, vdd):
     t_end = t_fall - BEFORE_FALL
     worst = None
     for k in CODES:
-        lo = w.value_at(wv, f"rl{k}", t_end)
-        hi = w.value_at(wv, f"rh{k}", t_end)
+        lo = w.value_at(wv, f"xcl{k}.rbl", t_end)
+        hi = w.value_at(wv, f"xch{k}.rbl", t_end)
         if not (0.0 < lo < vdd and 0.0 < hi < vdd):
             raise w.MeasureError(f"code {k}: levels {lo:.3f} and {hi:.3f} V outside the rails")
         if worst is None or abs(hi - lo) > abs(worst[2] - worst[1]):
@@ -39,6 +39,7 @@ def measure(folder, vdd):
     w.figure("residual_code", k)
     w.figure("level_from_0_mv", 1e3 * lo)
     w.figure("level_from_vdd_mv", 1e3 * hi)
+    w.figure("pre_width_ns", 1e9 * (t_fall - t_rise))
 
 
 def main():

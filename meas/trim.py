@@ -1,76 +1,126 @@
-"""trim: levels of the precharged RBL per trim code, trip point, PRE current, resolve time.
+# ------------------------------------------------------------------------------------------
+# trim.py    Precharge levels, steps and PRE current per trim code
+# ------------------------------------------------------------------------------------------
+"""Post script of bench trim: reads trim.txt from $SIGNOFF_DIR and prints `name = number`.
 
-Reads trim_codes.txt and trim_ramp.txt from $SIGNOFF_DIR (written by benches/trim.sp) and
-prints each figure as `name = number` (mV, uA, ps). Any missing edge or garbled file ends the
-script with a MeasureError, a non-zero exit and no figure.
+Level of a code: the lowest V(RBL) from PRE's fall through 10 % of VDD at the third CLK edge
+until CLK falls (the output latch closes), as the margin reads it. Injection: V(RBL) at PRE's
+half-VDD fall minus that level. V_trip: V(RBL) when SAO falls through half VDD under the slow
+ramp (column 8, code 3 at 1 mV/ns); column 3 gives the 2 mV/ns figure beside it.
 """
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves as w  # noqa: E402
 
-PRE_FALL_SETTLE = 175e-12    # after PRE crosses VDD/2: when the wordline would cross VDD/2
-CELL_ON = 15.65e-9           # the 10 uA cell current starts (second cycle)
+# ---- bench layout
+CODES = 8              # columns 0..7 hold codes 0..7
+SLOW = 8               # column 8: code 3 again, ramped at half the rate
+FAST = 3               # its twin at the full rate
+LEVEL_EDGE = 2         # third CLK edge: PRE falls, no wordline
+READ_EDGE = 3          # fourth: word 0 (a stored 0) is read
+RAMP_EDGE = 4          # fifth: CLK stays high, the trip ramp follows
+RESOLVE_FLOOR = 0.02   # resolve time only where the level is this far above V_trip
+
+
+def edges(waves, vdd):
+    """CLK's rising edges; the bench has five."""
+    rises = w.crossings(waves.time, waves["clk"], vdd / 2, "rise")
+    if len(rises) < 5:
+        raise w.MeasureError(f"CLK rises {len(rises)} times, the bench needs 5")
+    return rises
+
+
+def levels(waves, vdd):
+    """Per column: (level, level at PRE's half-VDD fall), and the PRE timing of the level cycle."""
+    rises = edges(waves, vdd)
+    t_edge = rises[LEVEL_EDGE]
+    t_half = w.cross(waves, "pre", vdd / 2, "fall", after=t_edge - 0.2e-9)
+    t_off = w.cross(waves, "pre", 0.1 * vdd, "fall", after=t_half)
+    t_90 = w.cross(waves, "pre", 0.9 * vdd, "fall", after=t_edge - 0.2e-9)
+    t_close = w.cross(waves, "clk", vdd / 2, "fall", after=t_off)
+    t_rise = w.cross(waves, "pre", vdd / 2, "rise", after=rises[LEVEL_EDGE - 1], before=t_half)
+    if t_close - t_off < 2e-9:
+        raise w.MeasureError(f"CLK fell {(t_close - t_off) * 1e9:.2f} ns after PRE: no settled level")
+    out = []
+    for k in range(CODES + 1):
+        name = f"xc{k}.rbl"
+        out.append((w.minimum(waves, name, t_off, t_close)[1], w.value_at(waves, name, t_half)))
+    timing = {"t_half": t_half, "t_off": t_off, "width": t_half - t_rise, "fall": t_off - t_90}
+    return out, timing
+
+
+def pre_current(waves, k, t_half):
+    """Column k's amplifier supply current over the last ns of PRE (before its fall begins)."""
+    return -w.average(waves, f"i(vsa{k})", t_half - 1.1e-9, t_half - 0.1e-9)
+
+
+def trip(waves, vdd, k):
+    """V(RBL) of column k when its SAO falls through half VDD during the ramp."""
+    rises = edges(waves, vdd)
+    t_start = rises[RAMP_EDGE] + 1e-9
+    if w.bit_at(waves, f"sao{k}", t_start, vdd) != 1:
+        raise w.MeasureError(f"column {k}: SAO not high when the trip ramp starts")
+    t_flip = w.cross(waves, f"sao{k}", vdd / 2, "fall", after=t_start)
+    return w.value_at(waves, f"xc{k}.rbl", t_flip)
+
+
+def resolve(waves, vdd, k):
+    """From word 0's RWL through half VDD to column k's SAO through 10 % of VDD."""
+    rises = edges(waves, vdd)
+    t_edge = rises[READ_EDGE]
+    t_rwl = w.cross(waves, "rwl0", vdd / 2, "rise", after=t_edge - 0.2e-9, before=t_edge + 2e-9)
+    if w.bit_at(waves, f"sao{k}", t_rwl, vdd) != 1:
+        raise w.MeasureError(f"column {k}: SAO not high when the wordline rises")
+    t_sao = w.cross(waves, f"sao{k}", 0.1 * vdd, "fall", after=t_rwl, before=t_edge + 5e-9)
+    return t_sao - t_rwl
 
 
 def measure(folder, vdd):
-    codes = w.read(Path(folder) / "trim_codes.txt")
-    ramp = w.read(Path(folder) / "trim_ramp.txt")
-    half = vdd / 2
-    t_pre_rise = w.cross(codes, "pre", half, "rise")
-    t_pre_fall = w.cross(codes, "pre", half, "fall", after=t_pre_rise)
-    if t_pre_fall - t_pre_rise < 4e-9:
-        raise w.MeasureError(f"PRE high for only {(t_pre_fall - t_pre_rise) * 1e9:.2f} ns")
-    t_level = t_pre_fall + PRE_FALL_SETTLE
-    levels = [w.value_at(codes, f"rbl{k}", t_level) for k in range(8)]
-    i_pre = [-w.average(codes, f"i(vdd{k})", t_pre_fall - 1.1e-9, t_pre_fall - 0.1e-9) for k in range(8)]
+    waves = w.read(Path(folder) / "trim.txt")
+    pairs, timing = levels(waves, vdd)
+    level = np.array([p[0] for p in pairs])
+    inject = np.array([p[1] - p[0] for p in pairs])
+    v_trip = trip(waves, vdd, SLOW)
+    v_trip_fast = trip(waves, vdd, FAST)
+    i_pre = [pre_current(waves, k, timing["t_half"]) for k in range(CODES)]
+    steps = np.diff(level[:CODES])
+    times = {k: resolve(waves, vdd, k) for k in range(CODES) if level[k] - v_trip >= RESOLVE_FLOOR}
 
-    # Trip point: SAO falls through VDD/2 while RBL is ramped down, at two ramp rates.
-    t_ramp_pre = w.cross(ramp, "pret", half, "fall")
-    vtrip = []
-    for name in ("a", "b"):
-        t_flip = w.cross(ramp, f"saot{name}", half, "fall", after=t_ramp_pre + 0.3e-9)
-        vtrip.append(w.value_at(ramp, f"rt{name}", t_flip))
-    v_trip = vtrip[1]                                    # the slower ramp
-
-    # Resolve: from the cell current's start to SAO at 10 % VDD, for codes above the trip point.
-    t_second_fall = w.cross(codes, "pre", half, "fall", after=t_pre_fall + 1e-9)
-    resolve = {}
-    for k in range(8):
-        if levels[k] - v_trip < 0.02:
-            continue
-        t_sao = w.cross(codes, f"sao{k}", 0.1 * vdd, "fall", after=t_second_fall)
-        if t_sao < CELL_ON:
-            raise w.MeasureError(f"code {k}: SAO fell at {t_sao * 1e9:.3f} ns, before the cell turned on")
-        resolve[k] = t_sao - CELL_ON
-
-    steps = [b - a for a, b in zip(levels, levels[1:])]
     fig = w.figure
-    fig("span_mv", 1e3 * (levels[7] - levels[0]))
-    fig("step_min_mv", 1e3 * min(steps))
-    fig("step_max_mv", 1e3 * max(steps))
-    fig("m0_mv", 1e3 * (levels[0] - v_trip))
+    fig("span_mv", 1e3 * (level[CODES - 1] - level[0]))
+    fig("step_min_mv", 1e3 * steps.min())
+    fig("step_max_mv", 1e3 * steps.max())
+    fig("m0_mv", 1e3 * (level[0] - v_trip))
     fig("vtrip_mv", 1e3 * v_trip)
-    fig("vtrip_fast_ramp_mv", 1e3 * vtrip[0])
-    fig("vtrip_ramp_shift_mv", 1e3 * abs(vtrip[0] - vtrip[1]))
-    for k in range(8):
-        fig(f"level{k}_mv", 1e3 * levels[k])
-    for k in range(7):
+    fig("vtrip_fast_ramp_mv", 1e3 * v_trip_fast)
+    fig("vtrip_ramp_shift_mv", 1e3 * abs(v_trip_fast - v_trip))
+    fig("inject_max_mv", 1e3 * inject[:CODES].max())
+    fig("pre_width_ns", 1e9 * timing["width"])
+    fig("pre_fall_ps", 1e12 * timing["fall"])
+    for k in range(CODES):
+        fig(f"level{k}_mv", 1e3 * level[k])
+    for k in range(CODES - 1):
         fig(f"step{k}{k + 1}_mv", 1e3 * steps[k])
-    for k in range(8):
+    for k in range(CODES):
+        fig(f"above_trip{k}_mv", 1e3 * (level[k] - v_trip))
+    for k in range(CODES):
+        fig(f"inject{k}_mv", 1e3 * inject[k])
+    for k in range(CODES):
         fig(f"i_pre_ua_code{k}", 1e6 * i_pre[k])
-    for k, t in sorted(resolve.items()):
+    for k, t in sorted(times.items()):
         fig(f"t_resolve_ps_code{k}", 1e12 * t)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        measure(folder, vdd)
+        measure(folder, float(os.environ["SIGNOFF_VDD"]))
     except (w.MeasureError, KeyError, ValueError) as err:
         print(f"trim: {err}", file=sys.stderr)
         sys.exit(1)

@@ -146,3 +146,97 @@ last within each block.
    header and the write bit lines then float down for another 2 us, and the array's share
    rises 17 nA as they do (power-standby2): the window waits for them too, 10.6 us after CLK
    stops at ff 70 C.
+
+## Sense amplifier on the column's own load (the review of the first cut)
+
+Entries 26-29 were found on the schematic column (6 fF of RBL wiring) with ctrl's PRE
+driver, in exploration decks and in the benches' runs named; 30-33 on the drawn column's
+extraction (63 fF on RBL). The fixes of 28 and 29 were made on the schematic only: the drawn
+column holds the sizes before them (replica offset from the wider short transfer-gate half,
+base follower L=12u), and on its extraction that amplifier meets the margin rows, so they
+wait for the column's next draw together with entry 33.
+
+26. **Levels on the macro's load compress harder than the old bench showed.** Symptom: on
+   the column's own RBL with ctrl's PRE driver (16 amplifiers, PRE 4.79 ns wide at tt, 70
+   ps fall) the level once PRE is off rose 131.6, 60.2, 24.4, 15.1, 11.8, 9.5, 7.9 mV per
+   code at tt (span 260.4 mV, build/signoff/amp-trim-tt) and 71.7 ... 5.6 mV at ss (span
+   157.0, amp-base-trim-ss). Cause: (a) a follower leg's current goes as (V_c - V)^2 with
+   V_c = VDD - V_T(body), about 0.84 V at tt: a unit gives 6.7 uA at RBL = 0.4 V, 2.0 at 0.6
+   and 0.76 at 0.7 (DC sweep of sa_cut), while the load (inverter through the transfer gate
+   and the SAEN foot) is nearly linear, about 25 kohm; with ideal 1.5 uA legs the same load
+   clamps in equal 35-38 mV steps. Equal steps within 25-60 mV over 280 mV would need
+   (V_c - V0)/(V_c - V7) <= 1.55, i.e. code 0 near 0.2 V at tt, under any trip point that
+   resolves in time. (b) The level sits 120-200 mV under the clamp: about 8.5 fF of
+   PRE-gated channel (eight leg switches 0.6 um^2, transfer gate 0.28 um^2, base switch)
+   against about 25 fF; and after PRE is off X's swing couples back through MN1's
+   gate-channel capacitance (2 um^2), down on codes above the trip point and up on codes
+   below it, more the higher the code (injection 2.5 mV at code 1, 94 mV at code 7 at tt).
+   Not fixed by sizing (27); the step rows stay open.
+27. **Sizing attempts on the data amplifier (exploration deck, column load, kit PRE
+   driver, 4.46 ns PRE).** (1) Legs L=4u: clamp steps 73 ... 13 mV at tt (ratio 5.5 against
+   8.4), level steps 95 ... 9. (2) MN1 1u, MP1 L=1.4u, legs L=4u: level steps 119 ... 11,
+   PRE current 5.2 uA at code 2 (from 7.8), but the start-up residual at code 1 rose to 7.4
+   mV at tt (from 1.3). (3) Minimum leg switches: drop 125-165 mV (from 165-205), clamp
+   steps 110 ... 7.5 (the short switch's threshold). (4) SAEN foot 0.25 or 0.35 um wide:
+   residual at ss 3.3 or 2.2 mV (from 6.4 in that deck) but PRE current at code 2, tt, 9.2
+   or 10.0 uA (from 7.8), against a read energy already at 1.97 of 2 pJ: not taken.
+   (5) MN1 1u alone: residual at ss 10.6 mV (the inverter's current and gm fall with it).
+   (6) MN1 2u/0.5u (half the gate area: less C_RBL and less of X's swing on RBL): steps at
+   tt 133, 40, 28, 20, 15, 12, 10 mV (from 132, 31, 21, 15, 12, 9, 7.5), span 257 mV, residual
+   at ss 4.8 mV in that deck, but PRE current at code 2, tt, 8.2 uA: not taken.
+28. **Replica offset that vanished at the slow corners.** Symptom: with the replica's short
+   transfer-gate half at 1.0 um (0.5 before) the margin rose to 46.8 mV at tt (code 3) but
+   stayed 22.2 mV at sf (code 3; 17.9-25.2 over 20 samples), runs amp-o1-cal_margin-tt and
+   -sf. Cause: the offset was the channel charge of a minimum-length NMOS, which is nearly
+   gone at 1.08 V with the slow NMOS threshold, and the margin only moves with the landed
+   code. Fix: the offset comes from the PMOS balance device, 1.6 um in the data amplifier
+   and minimum in the replica: its charge at PREB's rise is mostly overlap charge, alike at
+   every corner (+14-15 mV per 0.85 um at tt and ss in the exploration deck), and it lifts
+   the data column's levels, so the margin moves without waiting for a code. cal_margin,
+   nominal: tt 52.2 (code 2), ss 52.2 (3), ff 68.7 (2), sf 44.3 (3), fs 71.8 (2) mV, runs
+   amp-o2-cal_margin-*. Cost: the data amplifier's code 0 rises more than code 7 (span at
+   tt 225.4 mV, from 260.4) and the start-up residual at ss rises (see 29).
+
+29. **Start-up residual from the base follower's channel charge.** Symptom: at ss the level
+   reached from VDD was still 8.4 mV above the one reached from 0 V at the end of a 4.46 ns
+   PRE (code 1, amp-d3-sa_startup-ss), falling at about 18 mV/ns, nearly linearly. Cause:
+   the base follower MB (0.15/12u) holds 1.8 um^2 of channel at NB, charged near VDD - V_T
+   while PRE is low and lifted to 1.35 V by PRE's rise; it drains into RBL through MBS for
+   several ns and holds the line from VDD up (probe of NB, X and NS in the exploration
+   deck). A wider SAEN foot only hid it at a PRE-current cost (27, attempt 4). Fix: MB
+   L=6u (0.9 um^2); in the exploration deck the residual at ss fell from 6.7 to 2.3 mV,
+   PRE current at code 2, tt, rose 0.2 uA and the span at tt fell 13 mV (code 0 rises).
+   sa_startup (amp-e1-sa_startup-*): ss 3.26, sf 1.14, fs 1.99, tt 0.40, ff 0.44 mV. trim at
+   tt (amp-e1-trim-tt): span 211.3 mV, steps 117.7, 29.8, 20.8, 15.0, 11.4, 9.1, 7.4, PRE
+   current 7.93 uA at code 2. cal_margin, nominal (amp-e1-cal_margin-*): tt 54.1 (code 2), ss
+   39.1 (2), ff 71.3 (2), sf 45.2 (3), fs 73.8 (2) mV.
+   Also: sa_startup now holds its bit lines by ideal switches until 1.5 ns and runs from
+   uic, since its operating point failed at tt; released from .ic alone under uic the bit
+   lines started at 0.10 and 0.98 V and read 6.2 mV instead of 8.4 at ss.
+30. **The trip point depends on the ramp that finds it.** Symptom: on the extracted column
+   V_trip read 336.1 mV at tt under a 2 mV/ns ramp and 344.0-344.7 mV under about 1 mV/ns
+   (cal_margin, a current of 65 nA into about 63 fF). Cause: the amplifier needs time to
+   pull X up through its weak PMOS once RBL passes the trip point, so RBL runs on below it
+   before SAO falls; the faster the ramp, the lower the reading. The margin is then too kind
+   by the overshoot. Fix: cal_margin and trim find V_trip at about 1 mV/ns (trim prints the
+   2 mV/ns figure and the shift beside it: 8.0 mV at tt, build/signoff/trim-tt2); a
+   quasi-static trip point would sit a few mV higher still, so the margin keeps a few mV of
+   that kind.
+31. **The start states named nodes the extraction does not have.** The extracted column is
+   flat: cell k's storage nodes are xck_q and xck_qb inside it, not xck.q. A bench whose .ic
+   names the schematic's hierarchy sets nothing, and the cell starts wherever the operating
+   point puts it. Fix: meas/patterns.py and trim.sp name the extracted nodes.
+32. **trim's trip ramp never reached the trip point on the extracted column.** The slow ramp
+   (30 nA) moved the drawn column's 63 fF RBL at about 0.5 mV/ns, and code 3 starts 110 mV
+   above V_trip: SAO had not fallen by the end of the run (build/signoff/amp-tt). Fix: 130
+   and 65 nA (about 2 and 1 mV/ns, cal_margin's rate), run to 300 ns.
+33. **Start-up residual on the extracted column: 27-49 mV.** Symptom: sa_startup on the
+   drawn column, code 1: tt 27.3, ff 16.2, ss 45.2, sf 43.5, fs 49.3 mV (build/signoff/amp-tt,
+   su-ss, su-ff, su-sf, su-fs), against 5 mV. At ss the two levels are 101, 72 and 53 mV
+   apart at 5.0, 5.5 and 6.0 ns: the loop settles with a time constant of about 1.5 ns, in
+   a precharge of 4.06 ns, whose first rise after CE takes 0.9 ns (10-90 %). Cause: C_RBL
+   is 63 fF on the drawn column (31.6 fF of wiring, about 15 fF of the inverter NMOS's gate)
+   against about 35 fF on the schematic, and the clamp's transconductance is the degenerated
+   inverter's; the line from VDD comes down through the SAEN foot. Not fixed: a faster loop
+   needs a wider foot or a smaller inverter gate (27, attempts 4 and 6) and the base follower
+   of 29, each a change to the drawn amplifier; the row stands in signoff/pending.
