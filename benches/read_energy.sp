@@ -14,11 +14,13 @@ victrip read_energy: calibrate, then steady reads of an all-zero word
 .include benches/top_fixture.sp
 
 .options klu
-.tran 100p {tstop} uic
+* reltol 1e-3 and a 200 ps step cap: e_read 2.350 pJ against 2.359 at 1e-4 and 100 ps (tt)
+.tran 200p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option reltol=1e-3
 * ngspice lowers trtol to 1 for the whole deck when an XSPICE device is present; 7 (its
 * default) moved cal_margin's margin by 1 mV and took 30 % less time.
 set xtrtol=7
