@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# sa_startup.py    Start-up residual of the precharge clamp
+# ------------------------------------------------------------------------------------------
 """sa_startup: the precharge clamp reached from RBL = 0 and from RBL = VDD.
 
 Reads sa_startup.txt from $SIGNOFF_DIR (written by benches/sa_startup.sp): per code 1..7 the
@@ -7,7 +10,6 @@ residual_mv, that code, and its two levels. Anything unmeasurable ends with a Me
 a non-zero exit and no figure.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -42,14 +44,5 @@ def measure(folder, vdd):
     w.figure("pre_width_ns", 1e9 * (t_fall - t_rise))
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        measure(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (w.MeasureError, KeyError, ValueError) as err:
-        print(f"sa_startup: {err}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    w.post("sa_startup", measure)

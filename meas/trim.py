@@ -9,7 +9,6 @@ half-VDD fall minus that level. V_trip: V(RBL) when SAO falls through half VDD u
 ramp (column 8, code 3 at 1 mV/ns); column 3 gives the 2 mV/ns figure beside it.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -117,14 +116,5 @@ def measure(folder, vdd):
         fig(f"t_resolve_ps_code{k}", 1e12 * t)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        measure(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (w.MeasureError, KeyError, ValueError) as err:
-        print(f"trim: {err}", file=sys.stderr)
-        sys.exit(1)
-
-
 if __name__ == "__main__":
-    main()
+    w.post("trim", measure)

@@ -12,7 +12,9 @@ missing edge, an edge before its trigger, a garbled file. None returns a default
 """
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -188,3 +190,13 @@ def figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"figure {name} has no finite value")
     print(f"{name} = {value:.{digits}g}")
+
+
+def post(name, measure):
+    """Run a block bench's post script: measure(folder, vdd) from signoff's environment. A
+    MeasureError, a missing variable or an unreadable number ends it with exit 1, no figure."""
+    try:
+        measure(os.environ.get("SIGNOFF_DIR", "."), float(os.environ["SIGNOFF_VDD"]))
+    except (MeasureError, KeyError, ValueError) as err:
+        print(f"{name}: {err}", file=sys.stderr)
+        sys.exit(1)

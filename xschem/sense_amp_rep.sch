@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sense_amp_rep: the replica column's sense amplifier; identical to sense_amp except a wider short transfer-gate half MN3B, whose larger injection at PRE's fall is the built-in offset (replica about 5-12 mV lower)} -600 -700 0 0 0.4 0.4 {}
+T {sense_amp_rep: the replica column's sense amplifier; identical to sense_amp except a wider short transfer-gate half MN3B, whose larger injection at PRE's fall is the built-in offset (the replica's level lower)} -600 -700 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=RBL}
 C {opin.sym} -600 -560 0 0 {name=p2 lab=SAO}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=PRE}
@@ -89,7 +89,7 @@ C {lab_pin.sym} -260 -440 0 0 {name=l4G sig_type=std_logic lab=PRE}
 C {lab_pin.sym} -180 -410 2 0 {name=l4S sig_type=std_logic lab=RBL}
 N -180 -440 -140 -440 {lab=VSS}
 C {lab_pin.sym} -140 -440 2 0 {name=l4B sig_type=std_logic lab=VSS}
-T {transfer gate, short half, 4x the data one: its extra channel charge at PRE's fall is the replica's built-in offset (levels about 10 mV lower)} -120 -400 0 0 0.2 0.2 {}
+T {transfer gate, short half, 0.5 um against the data one's 0.3 um: its extra channel charge at PRE's fall is the replica's built-in offset (its level lower)} -120 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -440 0 0 {name=MP3
 l=0.13u
 w=0.15u

@@ -240,3 +240,20 @@ wait for the column's next draw together with entry 33.
    inverter's; the line from VDD comes down through the SAEN foot. Not fixed: a faster loop
    needs a wider foot or a smaller inverter gate (27, attempts 4 and 6) and the base follower
    of 29, each a change to the drawn amplifier; the row stands in signoff/pending.
+
+## Read energy on the drawn column
+
+34. **Read energy 2.36 pJ at tt on the extracted column, against 2 pJ.** Symptom: `read_energy`
+   on the drawn column's extraction read 2.359 pJ (sense amplifiers 1.325, ctrl 0.918,
+   decoder 0.064, CLK driver 0.052; i_pre 10.5 uA a column; build/signoff/leverF), where the
+   schematic column with 6 fF of RBL wiring read 1.49 pJ. Cause: the drawn column's wiring,
+   which the schematic's wire loads left out. Each column's RBL carries 31.6 fF of it, and
+   all 16 are recharged from about 0 V in every precharge (about 0.27 pJ, and 2.7 uA of the
+   10.5 uA during PRE). PRE carries 11.7 fF and PREB 5.2 fF a column, which ctrl charges on
+   17 columns each cycle (about 0.4 pJ, most of ctrl's rise from 0.46 pJ). Split by phase,
+   the amplifiers draw 0.89 pJ during the precharge (7.7 uA a column of the clamp's own
+   current once RBL has settled) and 0.43 pJ after the edge, where each amplifier's weak
+   PMOS charges X for about 2 ns until SAO falls. Not fixed: the levers are the PRE and PREB
+   tracks of the trim grid (one Metal2 line a leg row, joined on Metal3), the clamp's
+   current at the calibrated code (pre_current, 5 uA budget) and the resolve time; each is a
+   change to the drawn amplifier. The row stands in signoff/pending.
