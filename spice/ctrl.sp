@@ -71,7 +71,7 @@ XMER1  enrb   CLK    VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
 XMER2  enrb   rd     VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
 XMER3  enrb   CLK    ner    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
 XMER4  ner    rd     VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
-XMERP  ENR    enrb   VDD    VDD  sg13_lv_pmos  w=3.0u   l=0.2u    $ 16 wl_driver EN inputs plus wire
+XMERP  ENR    enrb   VDD    VDD  sg13_lv_pmos  w=4.5u   l=0.2u    $ 16 wl_driver EN inputs plus wire; 3.0u let RWL trail PRE by 151 ps at ss 70 C
 XMERN  ENR    enrb   VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
 XMEW1  enwb   CLK    VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u
 XMEW2  enwb   wrb_n  VDD    VDD  sg13_lv_pmos  w=0.8u   l=0.13u

@@ -257,3 +257,29 @@ wait for the column's next draw together with entry 33.
    tracks of the trim grid (one Metal2 line a leg row, joined on Metal3), the clamp's
    current at the calibrated code (pre_current, 5 uA budget) and the resolve time; each is a
    change to the drawn amplifier. The row stands in signoff/pending.
+
+## Timing, stimulus and the planted fault on the drawn column
+
+35. **RWL 151 ps behind PRE at ss 70 C** (project row pre_to_rwl, at most 150 ps). Symptom:
+   read_access on the drawn column at ss 70 C gave 151.4 ps (141.6 at 0 C), where the first
+   cut gave 57 ps. Cause: ENR's pull-up had been moved to L = 0.2 um for standby (3.0 um
+   wide), and ENR rises into the 16 read drivers' EN gates after PRE has already fallen.
+   Fix: ENR's pull-up 4.5 um wide: 133.9 ps at ss 70 C, access 4.59 ns (a run of
+   read_access at ss 70 C on the fix; 6.0 um gave 132.1 ps, so the rest of the gap is the
+   wordline driver's).
+36. **standby stopped with 'timestep too small' at 20.17 us.** Symptom: at ss and at ff the
+   transient failed at the first edge after standby. Cause: meas/patterns.py wrote PWL times
+   with five significant digits; once the standby window grew to 20 us (F4), the 0.1 ns CLK
+   and CE edges rounded to zero width (2.0175e-05 0, 2.0175e-05 {vdd}). Fix: ten significant
+   digits.
+37. **The planted trim-bus fault no longer tested anything.** Its patch crossed TRIM1 and
+   TRIM2 at the data column's amplifier in spice/column.sp, which no bench simulates since
+   the drawn column's extraction stands in; the patch stopped applying once the wire loads
+   left that file. Moved to the replica's amplifier, the crossing is not caught: the replica
+   passes at code 2 with two legs or with four, so calibration lands on code 2 as before and
+   the margin is unchanged (cal_margin at tt, 91.9 mV). The same holds with the data
+   amplifier in the replica's place (code 2 and the same margins at all five corners): the
+   step from code 1 to code 2 decides the code, not the replica's built-in offset. The fault
+   planted now drops the replica's RBL wire load (code 3 at tt, ss, ff and fs, code 4 at sf;
+   margin 157.0 mV at ff and 152.0 at fs, so the margin row fails); with 6 fF left in its
+   place the code stays at 2, which is not caught either.
