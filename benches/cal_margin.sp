@@ -47,9 +47,9 @@ ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
 .csparam tramp={tramp}
 .csparam vstop={0.4*vdd}
 
-* step cap 200p and the read at edge 15, against 100p and edge 21: margin 0.2 mV apart at tt,
-* 1.7x faster (measured once at tt: CI time, Levers)
-.tran 200p {tstop} uic
+* step cap 500p and the read at edge 15: margin within 0.7 mV of a 200p cap at tt, ss and ff,
+* 1.25x faster (CI time, Levers)
+.tran 500p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,8 +5,10 @@
 
 Prints cal_cycles, code, cal_fail; bits_wrong (of the 512 MATS+ bits; a bit not read back,
 undecided or missing, counts as wrong), bits_read, hop_bits_wrong (the address hop),
-idle_bits_wrong (a read of 0 and of 1, each after an idle cycle), and every word read, with
-its expected word, as a comment line.
+idle_bits_wrong (a read of 0 and of 1, each after an idle cycle), q_false_mv (the highest
+level of a Q that holds 0 through a read of 0 after a read of 0, from that read's edge over
+one period: the output latch must open only once the amplifier has resolved), and every word
+read, with its expected word, as a comment line.
 """
 
 import patterns
@@ -29,6 +31,17 @@ def body():
         decided += sum(bit is not None for bit in bits)
         print(f"# {op.part} read of word {op.addr:x}: {topmeas.word_text(bits)} expected {op.expect:016b}"
               + f"  {bad} wrong" * bool(bad))
+    false_one = None
+    reads = prog.reads()
+    for (_, before), (k, op) in zip(reads, reads[1:]):
+        start = patterns.edge(k)
+        during = (w.time >= start) & (w.time <= start + patterns.PERIOD)
+        for b in range(patterns.BITS):
+            if not (before.expect >> b & 1 or op.expect >> b & 1):
+                level = float(w[f"q{b}"][during].max())
+                false_one = level if false_one is None else max(false_one, level)
+    if false_one is None:
+        raise wv.MeasureError("the program has no read of 0 after a read of 0")
     if total["mats"] != 512:
         raise wv.MeasureError(f"the MATS+ program holds {total['mats']} read bits, not 512")
     wv.figure("cal_cycles", cycles)
@@ -37,6 +50,7 @@ def body():
     wv.figure("bits_read", decided)
     wv.figure("hop_bits_wrong", wrong["hop"])
     wv.figure("idle_bits_wrong", wrong["idle"])
+    wv.figure("q_false_mv", false_one * 1e3)
     wv.figure("bits_wrong", wrong["mats"])
 
 

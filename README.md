@@ -7,9 +7,9 @@ low phase each read bit line (RBL) is clamped just above the trip point of its o
 amplifier's inverter, by a transfer gate that closes the inverter on itself and NMOS
 precharge legs set by a shared 3-bit trim code; a cell storing 0 then pulls RBL under the
 trip point. A replica column calibrates the code at every reset (calibration logic in
-SystemVerilog, run inside ngspice through d_cosim). This is the first cut: every block as
-transistors, working at the typical corner, every figure measured, the misses listed in
-signoff/pending.
+SystemVerilog, run inside ngspice through d_cosim). Every block is transistors; the read
+column is drawn in Magic and every bench that holds it simulates its extraction. Every figure
+is measured at the specification's corners, and the misses are listed in signoff/pending.
 
 ```
             A[3:0] CE WE D[15:0]        CLK  RST_N
@@ -69,11 +69,13 @@ make test    # what CI runs: build, pytest, the logic bench, signoff run, the pe
 
 Other targets: `make column` (the drawn read column: Magic draws build/layout/column.gds, then
 the latch-up and wide-metal figures; `signoff run signoff/column.toml` judges it), `make
-rbl_coupling` (two drawn columns side by side, extracted), `make cal` (the start-up
-calibration on transistors at typical), `make signoff` (every row at every corner), `make
-logic` (the calibration logic's self-checking Icarus bench), `make netlists`, `make rtl`,
-`make stim`. `.ci/run` installs what the project uses (Debian's make, patch and python3-venv;
-numpy, scipy, matplotlib and pytest from PyPI into build/venv) and calls `make test`.
+rbl_coupling` (two drawn columns side by side, extracted), `make crossings` (each block's
+shortest bench where the supply and temperature ranges cross, outside CI; doc/crossings.md),
+`make cal` (the start-up calibration on transistors at typical), `make signoff` (every row at
+every corner), `make logic` (the calibration logic's self-checking Icarus bench), `make
+netlists`, `make rtl`, `make stim`. `.ci/run` installs what the project uses (Debian's make,
+patch and python3-venv; numpy, scipy, matplotlib, pytest and klayout from PyPI into
+build/venv), calls `make test` and prints the CPU time of the whole run.
 
 The project needs the tools of its machine: ngspice 45 (with d_cosim and Icarus's
 ivlng), xschem, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the
@@ -92,4 +94,5 @@ OPEN means every miss is listed in signoff/pending.
 | meas/ | the waveform measurements in Python, and the access programs (patterns.py) |
 | signoff/ | victrip.limits.toml (locked copy of the specification's rows), victrip.toml, pending |
 | tests/ | pytest, cases/ (waveforms written here), logic/ (Icarus bench), faults/ (planted bugs) |
-| doc/ | review.md (design-review findings and their figures), failures.md (design failures) |
+| layout/ | column.tcl (the read column in Magic), rbl_coupling.tcl and .py (two columns side by side), check_rules.py (latch-up and wide-metal figures) |
+| doc/ | design_review.rst (review findings and the runs that close them), failures.md (design failures), crossings.md, ci_time.md, column.png and trim_levels.png with their generators |

@@ -56,6 +56,29 @@ at 70 C, so it keeps reltol 1e-4 and the 100 ps cap: it is the access row's benc
 there took 7.7 minutes (wall, beside other runs), against 17 minutes a run on the schematic of
 the first cut.
 
+### cal_margin's step cap on the extracted column
+
+One nominal run at tt, ss and ff each (`signoff sim ... cal_margin --corner C --samples 0 -j 1`,
+user time from `time`), on commit 0cc71eb with only the step cap changed:
+
+| Corner | 200 ps: margin, user time | 500 ps: margin, user time |
+|---|---|---|
+| tt | 91.894 mV, 41.8 s | 91.703 mV, 32.0 s |
+| ss | 72.048 mV, 39.1 s | 72.174 mV, 31.6 s |
+| ff | 122.05 mV, 43.9 s | 121.39 mV, 35.2 s |
+
+The margins agree within 0.7 mV and the code and cycles are the same; the 500 ps cap is
+adopted (1.25 times faster, about 15 of the bench's 105 runs' worth over a whole CI run).
+
+### Q's false 1 measured in mats
+
+q_false (the output latch opening on SAO's precharged 1, review F3) was a figure of
+`read_energy`, which ran at all five corners for it alone (its own row is at tt). `mats` reads
+a 0 after a 0 on every bit many times over at every corner and saves every Q, so the row now
+takes its figure from there: on the run of commit 74e992b, mats' q_false_mv is 0.90 mV at tt,
+0.70 at ss and 1.19 at ff against read_energy's 0.89, 0.69 and 1.18, and read_energy runs at
+tt only.
+
 ## The whole run
 
 @WHOLE@
