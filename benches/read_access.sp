@@ -11,7 +11,8 @@ victrip read_access: calibrate, then clock-to-Q of rising and falling reads into
 .include benches/top_fixture.sp
 
 .options klu
-.tran 100p {tstop} uic
+* step cap 200p: access 4.5945 ns at ss 70 C against 4.5883 with 100p, 1.1x faster (CI time)
+.tran 200p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -110,11 +110,13 @@ IR8    xc8.rbl 0 PWL(0 0 48n 0 48.1n 65n)
 .ic v(xc6.xc0_q)=0 v(xc6.xc0_qb)={vdd} v(xc7.xc0_q)=0 v(xc7.xc0_qb)={vdd} v(xc8.xc0_q)=0 v(xc8.xc0_qb)={vdd}
 
 * ---- analysis
-.tran 100p 300n
+* reltol 1e-3 and a 200p cap: levels within 0.3 mV of 1e-4 and 100p at tt, 2x faster (CI time)
+.tran 200p 300n
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option reltol=1e-3
 save v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8)
 run
 wrdata trim.txt v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8)

@@ -52,9 +52,9 @@ of the tree with only those two lines changed, both with `-j 2` beside other run
 | read_energy q_false_mv | 1.18 | 0.89 |
 
 read_energy agrees within 0.4 % and takes the lever. read_access's access time moves by 3.4 %
-at 70 C, so it keeps reltol 1e-4 and the 100 ps cap: it is the access row's bench, and a run
-there took 7.7 minutes (wall, beside other runs), against 17 minutes a run on the schematic of
-the first cut.
+at 70 C, so it keeps reltol 1e-4: it is the access row's bench, and a run there took 7.7
+minutes (wall, beside other runs), against 17 minutes a run on the schematic of the first
+cut. Its step cap alone is measured below.
 
 ### cal_margin's step cap on the extracted column
 
@@ -78,6 +78,26 @@ a 0 after a 0 on every bit many times over at every corner and saves every Q, so
 takes its figure from there: on the run of commit 74e992b, mats' q_false_mv is 0.90 mV at tt,
 0.70 at ss and 1.19 at ff against read_energy's 0.89, 0.69 and 1.18, and read_energy runs at
 tt only.
+
+### trim at tt
+
+One run at tt on commit 60775bb, user time from `time`:
+
+| Setting | User time | span, m0, step_min, step_max, injection at code 7 |
+|---|---|---|
+| reltol 1e-4, step cap 100 ps | 126.6 s | 200.08, -35.73, 9.69, 79.24, 84.00 mV |
+| reltol 1e-3, step cap 200 ps (adopted) | 61.7 s | 200.09, -35.90, 9.71, 79.14, 83.74 mV |
+
+### standby and read_access on commit 60775bb
+
+One run each, user time from `time`, with one setting changed:
+
+| Bench, corner | Baseline: figure, user time | Lever: figure, user time |
+|---|---|---|
+| standby, ff (reltol 1e-3 against 1e-4) | i_standby 338.59 nA, 9.4 min | 338.57 nA, 4.9 min |
+| read_access, ss 70 C (step cap 200 ps against 100 ps, reltol 1e-4 kept) | t_access 4.5883 ns, pre_to_rwl 133.89 ps, 6.4 min | 4.5945 ns, 133.88 ps, 5.8 min |
+
+Both are adopted; wake_bits_wrong stays 0 and the standby shares agree within 0.03 nA.
 
 ## The whole run
 
