@@ -14,8 +14,8 @@ victrip mats: calibrate at the corner, then MATS+ over all 16 words and an addre
 .include benches/top_fixture.sp
 
 .options klu
-* step cap 200p (100p before): mats at tt in 21 core-minutes against 25 (CI time, Levers)
-.tran 200p {tstop} uic
+* step cap 500p, vntol 0.1 mV, abstol 0.1 nA: 19.7 core-minutes at tt against 23.5 (CI time)
+.tran 500p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -25,6 +25,7 @@ option numdgt=7
 set xtrtol=7
 * reltol 1e-3 against the project's 1e-4 (a functional bench: bits, not levels)
 option reltol=1e-3
+option vntol=1e-4 abstol=1e-10
 save v(pin_clk) v(pin_rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
 wrdata mats.txt v(pin_clk) v(pin_rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -99,6 +99,31 @@ One run each, user time from `time`, with one setting changed:
 
 Both are adopted; wake_bits_wrong stays 0 and the standby shares agree within 0.03 nA.
 
+### mats on the extracted column, commit 8a65415
+
+One run each, user time from `time`, with the settings changed against the adopted ones of
+the first table (gear, reltol 1e-3, step cap 200 ps):
+
+| Setting | Corner | User time | Result |
+|---|---|---|---|
+| gear, reltol 1e-3, cap 200 ps | tt | 23.5 min | 0 bits wrong, hop 0 |
+| cap 500 ps | tt | 21.8 min | 0 bits wrong, hop 0 |
+| vntol 0.1 mV, abstol 0.1 nA | tt | 22.5 min | 0 bits wrong, hop 0 |
+| trapezoidal | tt | 20.3 min | 0 bits wrong, hop 0 |
+| trapezoidal, cap 500 ps | tt | 15.8 min | hop 9 bits wrong, q_false 1200 mV |
+| trapezoidal, cap 500 ps, reltol 2e-3 | tt | 13.6 min | 16 bits wrong, q_false 1238 mV |
+| trapezoidal, cap 500 ps, reltol 2e-3 | ss | 14.0 min | 0 bits wrong |
+| gear, cap 500 ps, reltol 2e-3 | tt | 17.0 min | hop 25 bits wrong, q_false 1218 mV |
+| gear, cap 500 ps, reltol 2e-3 | ss | 16.4 min | 0 bits wrong |
+| gear, cap 500 ps, vntol 0.1 mV, abstol 0.1 nA (adopted) | tt | 19.7 min | 0 bits wrong, hop 0, q_false 0.80 mV |
+| the same | ff | 19.9 min | 0 bits wrong, hop 0, q_false 1.11 mV |
+
+The looser settings read 1s in place of 0s on the hop's reads right after a write (word 5
+after writes to words 5 and A, word F after a write to word 0), at tt only. Whether that is
+the simulator's error or a read after a write that is close to failing is not known yet; it
+stands in signoff/pending (read_after_write). The adopted settings read every bit right at tt
+and ff; the other three corners under them are in the whole run below.
+
 ## The whole run
 
 @WHOLE@
