@@ -47,9 +47,9 @@ ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
 .csparam tramp={tramp}
 .csparam vstop={0.4*vdd}
 
-* step cap 500p and the read at edge 15: margin within 0.7 mV of a 200p cap at tt, ss and ff,
-* 1.25x faster (CI time, Levers)
-.tran 500p {tstop} uic
+* step cap 400p and the read at edge 15: margin within 0.4 mV of a 200p cap at tt, ss and ff,
+* about 1.3x faster; 500p stopped one mismatch run on a collapsed timestep (CI time, Levers)
+.tran 400p {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames

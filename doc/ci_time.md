@@ -67,8 +67,13 @@ user time from `time`), on commit 0cc71eb with only the step cap changed:
 | ss | 72.048 mV, 39.1 s | 72.174 mV, 31.6 s |
 | ff | 122.05 mV, 43.9 s | 121.39 mV, 35.2 s |
 
-The margins agree within 0.7 mV and the code and cycles are the same; the 500 ps cap is
-adopted (1.25 times faster, about 15 of the bench's 105 runs' worth over a whole CI run).
+The margins agree within 0.7 mV and the code and cycles are the same. In the CI run on a clean
+clone of commit c0fef46, though, the 500 ps cap stopped one of the 105 runs (fs, mismatch
+sample 9) with 'timestep too small' at 97.7 ns. With a 400 ps cap all 105 runs finish (one
+`signoff sim ... cal_margin --samples 20` a corner on commit c0fef46 with the cap changed):
+margin tt 91.77, ss 72.14, ff 121.66, sf 58.61, fs 126.68 mV, 53.5-131.1 mV over the 100
+samples, 10.4 user minutes for fs's 21 runs (29.7 s a run) against 11.2 at 300 ps. The
+400 ps cap is adopted.
 
 ### Q's false 1 measured in mats
 
@@ -95,9 +100,14 @@ One run each, user time from `time`, with one setting changed:
 | Bench, corner | Baseline: figure, user time | Lever: figure, user time |
 |---|---|---|
 | standby, ff (reltol 1e-3 against 1e-4) | i_standby 338.59 nA, 9.4 min | 338.57 nA, 4.9 min |
+| standby, ss (reltol 1e-3) | wake_bits_wrong 0, 9.5 min | stopped at 179.5 ns, 'timestep too small' (CI run of commit c0fef46) |
+| standby, ss (reltol 5e-4, adopted) | | wake_bits_wrong 0, i_standby 1.63 nA, 5.9 min |
+| standby, ff (reltol 5e-4, adopted) | | 338.56 nA, wake_bits_wrong 0, 5.4 min |
+| standby, ss (reltol 2e-4) | | wake_bits_wrong 0, 7.1 min |
 | read_access, ss 70 C (step cap 200 ps against 100 ps, reltol 1e-4 kept) | t_access 4.5883 ns, pre_to_rwl 133.89 ps, 6.4 min | 4.5945 ns, 133.88 ps, 5.8 min |
 
-Both are adopted; wake_bits_wrong stays 0 and the standby shares agree within 0.03 nA.
+The read_access cap is adopted. standby takes reltol 5e-4, since 1e-3 stopped at ss; its
+shares agree within 0.03 nA.
 
 ### mats on the extracted column, commit 8a65415
 
