@@ -16,14 +16,9 @@ netlists and the waveforms of a CI run of commit 6dbc885. A figure names the run
 it. A finding whose figure is not met yet also stands in signoff/pending with its best
 figure.
 
-The runs named in the table:
-
-- run A: ``tests/run.sh`` (pytest, the logic bench and ``signoff run`` on each configuration)
-  on commit 74e992b, 2026-12-25, the drawn column's extraction in every bench that holds it.
-- run B: ``signoff sim signoff/victrip.toml standby`` at ss and at ff on commit 0cc71eb, after
-  run A's standby stopped on the stimulus's rounded edge times (doc/failures.md, 36).
-- run C: ``signoff sim signoff/victrip.toml read_access --corner ss --at temp=70`` on commit
-  74e992b with ENR's pull-up 4.5 um wide, as committed in 0cc71eb.
+Every figure in the table is from the CI run (.ci/run) on a clean clone of commit 544c249,
+2026-12-25, on the drawn column's extraction in every bench that holds it, unless the row
+names another run.
 
 2. Findings
 -----------
@@ -45,104 +40,104 @@ less than its margin.
      - Stale wordline at the rising edge: in MATS+ down(r1,w0) the row just written 0 pulsed for about 0.5 ns on the old address and pulled every RBL past the margin
      - high
      - A, WE, CE and D are latched while CLK is low (ctrl's low-phase latches), so the decode settles during the precharge; ENR and ENW rise only from CLK
-     - ``mats`` (MATS+ down element; an address hop between complementary addresses with alternating data, project row hop): bits_wrong 0 and hop_bits_wrong 0 at all five corners (run A)
+     - ``mats`` (MATS+ down element; an address hop between complementary addresses with alternating data, project row hop): bits_wrong 0 and hop_bits_wrong 0 at all five corners
    * - R2
      - Sense amplifier armed before the cell is connected: PRE fell at CLK rise and RWL came 0.8-1.3 ns later
      - high
      - PRE falls through three gates from CLK, RWL rises through the decoder's five; the feedback acts on the amplifier's node X only and is off during PRE
-     - ``read_access`` pre_to_rwl_ps (project row, at most 150 ps at ss 0 and 70 C): 141.6 ps at ss 0 C and 151.4 ps at ss 70 C in run A, over the row; ENR's pull-up widened (doc/failures.md, 35): 133.9 ps at ss 70 C (run C)
+     - ``read_access`` pre_to_rwl_ps (project row, at most 150 ps at ss 0 and 70 C): 125.1 ps at ss 0 C, 133.9 ps at ss 70 C (151.4 ps before ENR's pull-up was widened, doc/failures.md, 35)
    * - R3
      - Output latch opened and closed by racing edges: a precharged 1 passed after a read of 0, or PRE rose while the latch closed
      - high
      - the latch enable is CLK and the latched read flag, delayed until the amplifier has resolved (F3); PRE rises only after the enable has fallen
-     - ``read_access`` latch_to_pre_ps (project row at ff, at least 50 ps); ``mats`` reads, writes and reads word 5 back to back: latch_to_pre 399.6 ps at ff, 743.2 and 778.5 ps at ss 0 and 70 C; mats 0 bits wrong at all five corners (run A)
+     - ``read_access`` latch_to_pre_ps (project row at ff, at least 50 ps); ``mats`` reads, writes and reads word 5 back to back: latch_to_pre 383.5 ps at ff, 706.7 and 743.4 ps at ss 0 and 70 C; mats 0 bits wrong at all five corners
    * - R4
      - Calibration did not repeat a read's timing: the replica's PRE and RWL came straight from the logic's bridges
      - medium
      - the logic only enables; ctrl's own phase generator drives the replica (same gates as PRE) and a wl_driver; ``cal_margin`` drives its data column through ctrl and the decoder's path (F8)
-     - ``cal_margin`` margin_mv at every corner (nominal): code 2 at every corner; margin tt 91.9, ss 72.0, ff 122.0, sf 58.4, fs 126.6 mV (run A)
+     - ``cal_margin`` margin_mv at every corner (nominal): code 2 at every corner; margin tt 91.8, ss 72.1, ff 121.7, sf 58.6, fs 126.7 mV
    * - R5
      - Replica output sampled straight into the state machine: a trial within a few mV of the trip point leaves REP_OUT mid-rail at the edge
      - medium
      - one flop on REP_OUT, acted on a cycle later; the bridge's two thresholds are equal
-     - ``logic`` bench (an edge race and an undecided REP_OUT among its checks); ``cal_margin`` cal_cycles: logic 0 failures of 87 checks; cal_cycles 8 at every corner and sample (run A)
+     - ``logic`` bench (an edge race and an undecided REP_OUT among its checks); ``cal_margin`` cal_cycles: logic 0 failures of 87 checks; cal_cycles 8 at every corner and sample
    * - R6
      - Leaving standby gave no guaranteed precharge: with CLK stopped a read at the next edge could meet RBLs near 0 V
      - high
      - CE rises at least one precharge phase (5 ns) before the first edge after standby, as the datasheet states
-     - ``standby`` wake_bits_wrong (project row at ss and ff; a new address, FFFF then 0000, from bit lines settled at their standby level, F4): wake_bits_wrong 0 at ss and at ff (run B)
+     - ``standby`` wake_bits_wrong (project row at ss and ff; a new address, FFFF then 0000, from bit lines settled at their standby level, F4): wake_bits_wrong 0 at ss and at ff
    * - R7
      - Offset per code moves after calibration: calibrated high, then the supply sags and the landed code's margin can fall
      - medium
      - calibration at every RST_N release; the supply step allowed between calibrations is measured
-     - ``drift`` (project row: calibrate at 1.1 vdd, step to 0.9 vdd, read a 0 and a 1): bits_wrong 0 at all five corners; margin_after_mv 52.0 (sf) to 115.4 (fs), code 2 (run A)
+     - ``drift`` (project row: calibrate at 1.1 vdd, step to 0.9 vdd, read a 0 and a 1): bits_wrong 0 at all five corners; margin_after_mv 51.9 to 115.4, code 2
    * - R8
      - Read energy of clock and ctrl left out of the budget
      - medium
      - input latches clocked only when CE is high, hand-drawn output latches on a gated enable; each block on its own supply branch
-     - ``read_energy`` shares at tt: e_read 2.351 pJ: sense amplifiers 1.327, ctrl 0.909, decoder 0.064, CLK driver 0.052, array cells under 0.01 (run A); over the 2 pJ row on the drawn column, which stands in signoff/pending
+     - ``read_energy`` shares at tt: e_read 2.356 pJ: sense amplifiers 1.328, ctrl 0.913, decoder 0.064, CLK driver 0.052, array cells under 0.01; over the 2 pJ row on the drawn column, which stands in signoff/pending (doc/failures.md, 34)
    * - R9
      - Crowbar counted at the trip point, not at the calibrated code
      - medium
      - ``read_energy`` calibrates first and prints the code and the PRE current a column (over 16, F6)
-     - ``read_energy`` code and i_pre_ua at tt: code 2, i_pre 10.48 uA a column (run A), against the 5 uA budget (signoff/pending, pre_current)
+     - ``read_energy`` code and i_pre_ua at tt: code 2, i_pre 10.50 uA a column, against the 5 uA budget (signoff/pending, pre_current)
    * - R10
      - Margin window counts the injection twice
      - high
      - the margin is taken once PRE is off (F1), so the injection is inside it; the replica's offset comes from a wider short transfer-gate half (XMN3B, 0.5 um against the data amplifier's 0.3 um)
-     - ``cal_margin`` over 20 mismatch samples at every corner (margin_mismatch): 100 samples, 53.3-130.9 mV, every one in the window, code 2 and CAL_FAIL 0 in all (run A): met
+     - ``cal_margin`` over 20 mismatch samples at every corner (margin_mismatch): 100 samples, 53.5-131.1 mV, every one in the window, code 2 and CAL_FAIL 0 in all: met
    * - R11
      - Standby leakage of ctrl taken from the wrong corner
      - high
      - each block's supply through its own 0 V source; a sleep header on the periphery; long-channel delay inverters in place of kit delay gates
-     - ``standby`` at ff 1.32 V 70 C, window once the bit lines have settled (F4): 338.6 nA at ff 1.32 V 70 C: array 117.3, sense amplifiers 78.4, decoder and drivers 56.4, ctrl 86.5 (run B); the first cut had 593 nA
+     - ``standby`` at ff 1.32 V 70 C, window once the bit lines have settled (F4): 338.6 nA at ff 1.32 V 70 C: array 117.3, sense amplifiers 78.4, decoder and drivers 56.4, ctrl 86.5; the first cut had 593 nA
    * - R12
      - Precharge headroom with minimum-length devices: no code clamps above the trip point at ss and sf
      - high
      - long-channel precharge legs (L = 1.2 um) and inverter NMOS (L = 1 um)
-     - ``trim`` m0_mv (project row trim_m0) and ``cal_margin`` code and CAL_FAIL at every corner: m0_mv -72.4 (ff) to -14.7 mV (ss); code 2, CAL_FAIL 0 at every corner and sample (run A)
+     - ``trim`` m0_mv (project row trim_m0) and ``cal_margin`` code and CAL_FAIL at every corner: m0_mv -73.0 (ff) to -14.9 mV (ss); code 2, CAL_FAIL 0 at every corner and sample
    * - Case 1
      - No bench read a mixed word: a floating RBL holding 1 between two falling neighbours can be pulled past its trip point by RBL-to-RBL coupling, and swapped SAO wires pass 0000 and FFFF
      - medium
      - ``mats`` ends with an address hop writing and reading 0xAAAA and 0x5555; the drawn column puts a VSS track beside RBL on each side, and the array holds the extracted coupling
-     - ``make rbl_coupling`` (two drawn columns side by side, extracted): 0.108 fF between the RBLs (31.6 fF of RBL wiring), run on commit dce9707; spice/array.sp holds 0.12 fF; ``mats`` hop_bits_wrong: 0 at all five corners (run A)
+     - ``make rbl_coupling`` (two drawn columns side by side, extracted): 0.108 fF between the RBLs (31.6 fF of RBL wiring), run on commit dce9707; spice/array.sp holds 0.12 fF; ``mats`` hop_bits_wrong: 0 at all five corners
    * - F1
      - Margin taken while PRE was still falling: at tt RWL crossed half VDD with PRE at 0.88 V, before the transfer gate's injection reached RBL (printed 72-131 mV, true 22-46 mV; 51 of 105 mismatch runs under 30 mV)
      - high
      - margin = lowest V(RBL) of a data column reading a stored 1 from PRE's fall through 10 % of VDD until the output latch closes, minus V_trip; the injection printed beside it
-     - ``cal_margin`` margin_mv and injection_mv at every corner and sample; pytest test_cal_margin (a waveform where the wordline's moment reads 80 mV higher than the level once PRE is off): margin as in R4, injection 32.6 (ss) to 71.1 mV (ff) beside it (run A); every one of the 105 runs within 30-150 mV
+     - ``cal_margin`` margin_mv and injection_mv at every corner and sample; pytest test_cal_margin (a waveform where the wordline's moment reads 80 mV higher than the level once PRE is off): margin as in R4, injection 32.7 (ss) to 70.9 mV (ff) beside it; every one of the 105 runs within 30-150 mV
    * - F2
      - Trim levels taken off the macro's conditions: 25 fF plus 16 drains on RBL and an 80 ps PRE edge; the injection (70-110 mV) larger than two steps
      - high
      - ``trim``, ``sa_startup`` and ``sa_loop`` load RBL with the drawn column's extraction and drive PRE through ctrl's driver at the macro's PRE width; every step of the level after PRE is off held to 25-60 mV at tt (project rows trim_step_min, trim_step_max)
-     - ``trim`` at every corner: steps at tt 79.2, 40.0, 26.1, 18.9, 14.5, 11.7 and 9.7 mV, span 200.1 mV; the injection 23.6 mV at code 0 to 84.0 at code 7 (run A). The step rows and the span are missed and stand in signoff/pending
+     - ``trim`` at every corner: steps at tt 79.1, 40.0, 26.1, 18.9, 14.5, 11.7, 9.7 mV, span 200.1 mV; the injection 25.2 mV at code 0 to 83.7 at code 7. The step rows and the span are missed and stand in signoff/pending
    * - F3
      - Output latch passed the precharged 1: a false 1 on every Q for about 1.4 ns on a read of 0 after a read of 0, and about 0.23 pJ a read; CLK driven from an ideal source
      - high
      - the output latch opens once the amplifier has resolved (four long-channel delay inverters); CLK and the inputs through kit buffers on a bench supply, the CLK driver a share of ``read_energy``
-     - ``read_energy`` q_false_mv (project row, at most 120 mV, every corner) and e_clk_pj: q_false 0.69-1.18 mV at the five corners, e_clk 0.052 pJ at tt (run A)
+     - ``read_energy`` q_false_mv (project row, at most 120 mV, every corner) and e_clk_pj: q_false 0.70-1.11 mV at the five corners over every read of 0 after a read of 0 in mats; e_clk 0.052 pJ at tt
    * - F4
      - Standby and wake measured before the bit lines settle; the wake read took FFFF from the same latched word on high bit lines
      - medium
      - ``standby`` averages once the bit lines and the write drivers' lines have settled; the wake reads use a new address and read FFFF, then 0000
-     - ``standby`` i_standby_na and wake_bits_wrong: the window starts 15.4 us after CLK stops at ff (4.6 us long, RBL drift 19 mV/us), 338.6 nA; wake_bits_wrong 0 at ss and ff (run B)
+     - ``standby`` i_standby_na and wake_bits_wrong: the window starts 15.4 us after CLK stops at ff (4.6 us long, RBL drift 19 mV/us), 338.6 nA; wake_bits_wrong 0 at ss and ff
    * - F5
      - PRE shorter than the benches assumed (4.46-4.64 ns at ss, not 5); 567 ps of latch_to_pre at ss lost to the precharge
      - medium
      - ``sa_startup`` and ``trim`` at the macro's PRE width through ctrl's driver; ``mats`` gains an idle cycle then reads of 0 and of 1 (project row after_idle)
-     - ``sa_startup`` residual_mv and pre_width_ns; ``mats`` idle_bits_wrong: PRE 4.06-4.49 ns wide; residual 16.2 (ff) to 49.3 mV (fs), missed (signoff/pending, precharge_startup); idle_bits_wrong 0 at all five corners (run A)
+     - ``sa_startup`` residual_mv and pre_width_ns; ``mats`` idle_bits_wrong: PRE 4.06-4.49 ns wide; residual 16.2 (ff) to 49.3 mV (fs), missed (signoff/pending, precharge_startup); idle_bits_wrong 0 at all five corners
    * - F6
      - PRE current a column understated: the amplifiers' branch divided by 17 while the replica's amplifier is gated after calibration
      - low
      - divide by 16
-     - ``read_energy`` i_pre_ua at tt: 10.48 uA a column at tt (run A)
+     - ``read_energy`` i_pre_ua at tt: 10.50 uA a column at tt
    * - F7
      - The replica's RBL would not track the drawn column: the injection's step is its charge over C_RBL
      - medium
      - the replica's RBL carries the drawn column's 31.6 fF of extracted wiring; every bench that holds the column simulates its extraction
-     - ``cal_margin`` on the extracted column at every corner and sample (R4, R10): as R4 and R10; the planted fault that drops the replica's wire load is caught by the margin row (code 3, 157.0 mV at ff; doc/failures.md, 37)
+     - ``cal_margin`` on the extracted column at every corner and sample (R4, R10): as R4 and R10; the planted fault that drops the replica's wire load is caught by the margin row in the run's fault check (code 3 at tt, ss, ff and fs, code 4 at sf; margin 156.6 mV at ff and 152.1 at fs; doc/failures.md, 37)
    * - F8
      - ``cal_margin``'s wordline led PRE by about 20 ps, while in the macro it follows PRE by 52-57 ps
      - low
      - the data column's RWL is driven through the decoder's path
-     - ``cal_margin`` pre_to_rwl_ps at every corner: 93.5 (ff) to 144.3 ps (fs), RWL after PRE at every corner (run A)
+     - ``cal_margin`` pre_to_rwl_ps at every corner: 83.2 (ff) to 126.3 ps (fs), RWL after PRE at every corner

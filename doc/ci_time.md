@@ -136,4 +136,17 @@ and ff; the other three corners under them are in the whole run below.
 
 ## The whole run
 
-@WHOLE@
+The CI run (.ci/run) on a clean clone of commit 544c249 on 2026-12-25, with every lever above
+adopted, took 30.6 minutes on this machine's 8 cores and 209.6 core-minutes of user time
+(system 0.8), as the run itself printed. That is 5 % over the 200 core-minute budget, and
+stands in signoff/pending (ci_time); on a 2-core machine it would take about 105 minutes,
+under CI's 120-minute stop. The run before it, on commit c0fef46 with a 500 ps cap in
+cal_margin and reltol 1e-3 in standby, took 193.3 core-minutes but lost one cal_margin run
+and one standby run to collapsed timesteps. The first CI run with the drawn column, of
+commit 74e992b before these levers (tests/run.sh alone, not a clean clone), took 272.5
+core-minutes.
+
+The measured cost a bench, from the runs' own folders in that first run (wall time a run,
+with 8 runs side by side): mats 5 x 25 minutes, cal_margin 105 x 42 s, read_access 3 x 8
+minutes, read_energy 5 x 4 minutes, standby 2 x 8 minutes (both stopped early), trim 5 x 2.5
+minutes, drift 5 x 1.1 minutes, sa_startup 5 x 0.6 minutes.
