@@ -28,10 +28,10 @@ def read_level(w, vdd, t_edge, t_close, rbl="xcol.rbl", pre="pre"):
     return level, wv.value_at(w, rbl, t_half) - level, t_off
 
 
-def trip_point(w, vdd, t_ramp):
-    """V_trip: V(RBL) where SAO falls through half VDD on the ramp that starts at t_ramp."""
-    t_flip = wv.cross(w, "sao", vdd / 2, "fall", t_ramp)
-    return wv.value_at(w, "xcol.rbl", t_flip)
+def trip_point(w, vdd, t_ramp, sao="sao", rbl="xcol.rbl"):
+    """V_trip: V(rbl) where sao falls through half VDD on the ramp that starts at t_ramp."""
+    t_flip = wv.cross(w, sao, vdd / 2, "fall", t_ramp)
+    return wv.value_at(w, rbl, t_flip)
 
 
 def calibration_figures(cycles, code, fail):

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cal_margin  # noqa: E402
 import waves as w  # noqa: E402
 
 # ---- bench layout
@@ -35,22 +36,19 @@ def edges(waves, vdd):
     return rises
 
 
-def levels(waves, vdd):
-    """Per column: (level, level at PRE's half-VDD fall), and the PRE timing of the level cycle."""
-    rises = edges(waves, vdd)
+def levels(waves, vdd, rises):
+    """Per column: (level, injection) as cal_margin reads them; the PRE timing of the level cycle."""
     t_edge = rises[LEVEL_EDGE]
-    t_half = w.cross(waves, "pre", vdd / 2, "fall", after=t_edge - 0.2e-9)
-    t_off = w.cross(waves, "pre", 0.1 * vdd, "fall", after=t_half)
-    t_90 = w.cross(waves, "pre", 0.9 * vdd, "fall", after=t_edge - 0.2e-9)
-    t_close = w.cross(waves, "clk", vdd / 2, "fall", after=t_off)
+    t_close = w.cross(waves, "clk", vdd / 2, "fall", after=t_edge)
+    out = [cal_margin.read_level(waves, vdd, t_edge, t_close, rbl=f"xc{k}.rbl")[:2]
+           for k in range(CODES + 1)]
+    t_half = w.cross(waves, "pre", vdd / 2, "fall", after=t_edge - 1e-9, before=t_close)
+    t_off = w.cross(waves, "pre", 0.1 * vdd, "fall", after=t_half, before=t_close)
+    t_90 = w.cross(waves, "pre", 0.9 * vdd, "fall", after=t_edge - 1e-9, before=t_half)
     t_rise = w.cross(waves, "pre", vdd / 2, "rise", after=rises[LEVEL_EDGE - 1], before=t_half)
     if t_close - t_off < 2e-9:
         raise w.MeasureError(f"CLK fell {(t_close - t_off) * 1e9:.2f} ns after PRE: no settled level")
-    out = []
-    for k in range(CODES + 1):
-        name = f"xc{k}.rbl"
-        out.append((w.minimum(waves, name, t_off, t_close)[1], w.value_at(waves, name, t_half)))
-    timing = {"t_half": t_half, "t_off": t_off, "width": t_half - t_rise, "fall": t_off - t_90}
+    timing = {"t_half": t_half, "width": t_half - t_rise, "fall": t_off - t_90}
     return out, timing
 
 
@@ -59,19 +57,16 @@ def pre_current(waves, k, t_half):
     return -w.average(waves, f"i(vsa{k})", t_half - 1.1e-9, t_half - 0.1e-9)
 
 
-def trip(waves, vdd, k):
+def trip(waves, vdd, rises, k):
     """V(RBL) of column k when its SAO falls through half VDD during the ramp."""
-    rises = edges(waves, vdd)
     t_start = rises[RAMP_EDGE] + 1e-9
     if w.bit_at(waves, f"sao{k}", t_start, vdd) != 1:
         raise w.MeasureError(f"column {k}: SAO not high when the trip ramp starts")
-    t_flip = w.cross(waves, f"sao{k}", vdd / 2, "fall", after=t_start)
-    return w.value_at(waves, f"xc{k}.rbl", t_flip)
+    return cal_margin.trip_point(waves, vdd, t_start, sao=f"sao{k}", rbl=f"xc{k}.rbl")
 
 
-def resolve(waves, vdd, k):
+def resolve(waves, vdd, rises, k):
     """From word 0's RWL through half VDD to column k's SAO through 10 % of VDD."""
-    rises = edges(waves, vdd)
     t_edge = rises[READ_EDGE]
     t_rwl = w.cross(waves, "rwl0", vdd / 2, "rise", after=t_edge - 0.2e-9, before=t_edge + 2e-9)
     if w.bit_at(waves, f"sao{k}", t_rwl, vdd) != 1:
@@ -82,14 +77,15 @@ def resolve(waves, vdd, k):
 
 def measure(folder, vdd):
     waves = w.read(Path(folder) / "trim.txt")
-    pairs, timing = levels(waves, vdd)
+    rises = edges(waves, vdd)
+    pairs, timing = levels(waves, vdd, rises)
     level = np.array([p[0] for p in pairs])
-    inject = np.array([p[1] - p[0] for p in pairs])
-    v_trip = trip(waves, vdd, SLOW)
-    v_trip_fast = trip(waves, vdd, FAST)
+    inject = np.array([p[1] for p in pairs])
+    v_trip = trip(waves, vdd, rises, SLOW)
+    v_trip_fast = trip(waves, vdd, rises, FAST)
     i_pre = [pre_current(waves, k, timing["t_half"]) for k in range(CODES)]
     steps = np.diff(level[:CODES])
-    times = {k: resolve(waves, vdd, k) for k in range(CODES) if level[k] - v_trip >= RESOLVE_FLOOR}
+    times = {k: resolve(waves, vdd, rises, k) for k in range(CODES) if level[k] - v_trip >= RESOLVE_FLOOR}
 
     fig = w.figure
     fig("span_mv", 1e3 * (level[CODES - 1] - level[0]))
