@@ -138,7 +138,8 @@ and ff; the other three corners under them are in the whole run below.
 
 The CI run (.ci/run) on a clean clone of commit 544c249 on 2026-12-25, with every lever above
 adopted, took 30.6 minutes on this machine's 8 cores and 209.6 core-minutes of user time
-(system 0.8), as the run itself printed. That is 5 % over the 200 core-minute budget, and
+(system 0.8), as the run itself printed; the run of commit 2c8cd89, whose figures are the same, took 216.8
+(31.4 minutes). That is 5-8 % over the 200 core-minute budget, and
 stands in signoff/pending (ci_time); on a 2-core machine it would take about 105 minutes,
 under CI's 120-minute stop. The run before it, on commit c0fef46 with a 500 ps cap in
 cal_margin and reltol 1e-3 in standby, took 193.3 core-minutes but lost one cal_margin run
