@@ -54,8 +54,9 @@ class Waves:
         return list(self.vectors)
 
 
-def read(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; its first column is the
+    scale (time, or v-sweep for a dc sweep, read in rising order), kept in .time."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path}: no such waveform file (did the simulation run?)")
@@ -63,8 +64,8 @@ def read(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: too short to hold waveforms")
     names = lines[0].split()
-    if not names or names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first line is no header of vector names starting with time")
+    if not names or names[0].lower() != scale:
+        raise MeasureError(f"{path}: the first line is no header of vector names starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -75,11 +76,13 @@ def read(path):
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
     cleaned = [_clean(name).lower() for name in names[1:]]
-    twice = sorted({name for name in cleaned if cleaned.count(name) > 1 or name == "time"})
+    twice = sorted({name for name in cleaned if cleaned.count(name) > 1 or name == scale})
     if twice:
         raise MeasureError(f"{path}: vector name(s) {', '.join(twice)} repeated in the header "
                            f"(written without wr_singlescale?)")
     data = np.array(rows)
+    if scale != "time" and data[0, 0] > data[-1, 0]:
+        data = data[::-1]  # a sweep run downward, read upward
     return Waves(data[:, 0], {name: data[:, i] for i, name in enumerate(cleaned, start=1)}, str(path))
 
 
