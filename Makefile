@@ -121,3 +121,12 @@ build/sa_cut.spice: build/xschem/sense_amp.spice spice/column.sp
 	  /^XSA / && $$NF == "sense_amp" { $$2 = "RBL T"; $$NF = "sa_cut"; m++ } \
 	  { print } END { if (n != 1 || m != 1) { print "column_cut: no column or amplifier found" > "/dev/stderr"; exit 1 } }' \
 	  spice/column.sp >> $@
+
+# ---------------------------------------------------------------- calibration logic flow
+# victrip_cal through ORFS on ihp-sg13g2 at 100 MHz, afresh under build/flow; then the logic
+# bench on the final netlist, slack at the kit's slow and fast corners with a 5 % derate, DRC
+# and antennas. Prints gl_failures and gl_unknown_outputs, then violations and worst_slack_ns
+# last; exits non-zero on a failed step or gate-level bench (flow/run.sh).
+.PHONY: flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) bash flow/run.sh
