@@ -130,3 +130,18 @@ build/sa_cut.spice: build/xschem/sense_amp.spice spice/column.sp
 .PHONY: flow
 flow:
 	PDK_ROOT=$(PDK_ROOT) bash flow/run.sh
+
+# ---------------------------------------------------------------- the model
+# make model: the model's bench at the five corners, then its records in doc/records/ (the
+# figures, 10,000 draws of the margin a corner, P_error against the code). make model-access:
+# access against temperature and supply at tt and ss, model beside transistors. Both record
+# failed runs too, and then exit non-zero.
+.PHONY: model model-access
+model: all column
+	set -o pipefail; rc=0; signoff sim $(CONFIG) model -j 5 --out build/signoff/model | tee build/signoff/model.log || rc=1; \
+	  python3 model/records.py corners build/signoff/model || rc=1; exit $$rc
+model-access: all column
+	set -o pipefail; rc=0; for c in tt ss; do \
+	  signoff sim $(CONFIG) model --corner $$c --at temp=0,27,70 --at vdd=1.08,1.2,1.32 -j 5 \
+	    --out build/signoff/model-access-$$c | tee build/signoff/model-access-$$c.log || rc=1; done; \
+	  python3 model/records.py access build/signoff/model-access-tt build/signoff/model-access-ss || rc=1; exit $$rc

@@ -68,25 +68,18 @@ def check(params):
     for name, (unit, positive) in PER_CODE.items():
         if name not in params:
             raise ModelError(f"parameter {name} ({unit}, one a code) is missing")
-        values = params[name]
-        if isinstance(values, dict):
-            values = [values.get(c, values.get(str(c), math.nan)) for c in range(CODES)]
         try:
-            values = np.array([float(v) for v in values], dtype=float)
+            values = np.array([float(v) for v in params[name]], dtype=float)
         except (TypeError, ValueError):
             raise ModelError(f"parameter {name} holds a value that is not a number") from None
         if values.shape != (CODES,):
             raise ModelError(f"parameter {name} needs {CODES} values (codes 0..7), has {values.size}")
-        if name == "t_sa":
-            continue  # measured on the codes a read uses; NaN elsewhere, checked where used
-        if not np.all(np.isfinite(values)):
+        # t_sa is measured on the codes a read can use, NaN elsewhere, and checked where used
+        if name != "t_sa" and not np.all(np.isfinite(values)):
             raise ModelError(f"parameter {name} holds a value that is not finite")
-        if positive and np.any(values <= 0):
+        if name != "t_sa" and positive and np.any(values <= 0):
             raise ModelError(f"parameter {name} must be positive")
         out[name] = values
-    out["t_sa"] = np.array([float(v) for v in (params["t_sa"] if not isinstance(params["t_sa"], dict)
-                                               else [params["t_sa"].get(c, params["t_sa"].get(str(c), math.nan))
-                                                     for c in range(CODES)])])
     return out
 
 
@@ -139,10 +132,11 @@ def bit_line_time(p, code):
 
 def access(p, code):
     """CLK to Q, s: max(t_wl + t_bl + t_sa, t_le) + t_out."""
+    t_bl = bit_line_time(p, code)
     t_sa = p["t_sa"][code]
     if not math.isfinite(t_sa) or t_sa <= 0:
         raise ModelError(f"no resolve time t_sa at code {code}")
-    t_sense = p["t_wl"] + bit_line_time(p, code) + t_sa
+    t_sense = p["t_wl"] + t_bl + t_sa
     return max(t_sense, p["t_le"]) + p["t_out"]
 
 
