@@ -121,3 +121,13 @@ build/sa_cut.spice: build/xschem/sense_amp.spice spice/column.sp
 	  /^XSA / && $$NF == "sense_amp" { $$2 = "RBL T"; $$NF = "sa_cut"; m++ } \
 	  { print } END { if (n != 1 || m != 1) { print "column_cut: no column or amplifier found" > "/dev/stderr"; exit 1 } }' \
 	  spice/column.sp >> $@
+
+# ---------------------------------------------------------------- datasheet
+# doc/datasheet.md and its plots from the last sign-off run (build/signoff/victrip and
+# column) and the model's records. NO_MODEL=1 leaves the model's parts out and says so.
+DATASHEET_RUN ?= build/signoff
+DATASHEET_RECORDS ?= doc/records
+.PHONY: datasheet
+datasheet:
+	$(PYTHON_EXE) doc/make_datasheet.py --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS) \
+	  $(if $(NO_MODEL),--no-model)
