@@ -67,7 +67,8 @@ STANDBY_BLOCKS = {
 
 # ---- pins of the top subcircuit
 PINS = {
-    "CLK":      ("in", "Clock, 50 % duty. The low phase precharges, the high phase reads or writes"),
+    "CLK":      ("in", "Clock, 50 % duty. The low phase precharges, the high phase reads or "
+                       "writes"),
     "RST_N":    ("in", "Reset, low active, asynchronous. Calibration restarts at its release, "
                        "synchronised inside"),
     "CE":       ("in", "Access at this CLK rise. It also opens the precharge in the low phase "
@@ -79,7 +80,8 @@ PINS = {
     "READY":    ("out", "Calibration done. An access while READY is low is dropped"),
     "CAL_FAIL": ("out", "Calibration saturated at code 7"),
     "CODE":     ("out", "Trim code in use"),
-    "VDD":      ("supply", "Macro supply: array, sense amplifiers, decoder, drivers, ctrl, latches"),
+    "VDD":      ("supply", "Macro supply: array, sense amplifiers, decoder, drivers, ctrl, "
+                           "latches"),
     "VDDD":     ("supply", "Calibration logic only, at the VDD level. Kept apart so that the "
                            "standby current excludes it"),
     "VSS":      ("ground", "Ground of both supplies"),
@@ -549,7 +551,8 @@ def judge(rows_spec, points, run):
         if recorded is None or not math.isclose(recorded, row.worst.value, rel_tol=1e-4,
                                                 abs_tol=1e-9):
             fail(run.folder / "report.json",
-                 f"row {row.name}: worst {row.worst.value} from values.csv, {recorded} in the report")
+                 f"row {row.name}: worst {row.worst.value} from values.csv, {recorded} in the "
+                 "report")
         if item and (item["status"] == "pass") != met:
             fail(run.folder / "report.json", f"row {row.name}: status {item['status']} in the "
                                              f"report, {row.status} from values.csv")
@@ -979,16 +982,17 @@ def calibration(run, by_name, corners, folder, model_margin):
 
     # codes, flags and cycles of every run that calibrates on transistors
     codes, flags, cycles = {}, {}, {}
-    for name in ("margin", "margin_mismatch", "mats", "read_energy", "standby", "drift", "access"):
-        row = by_name[name]
-        for p in row.points:
-            place, _ = run_folder(p.where)
-            figures, log = run.figures(row.bench, place), log_of(run, row.bench, place)
-            codes[(row.bench, place)] = need(figures, "code", log)
+    for bench in ("cal_margin", "mats", "read_access", "read_energy", "standby", "drift"):
+        places = sorted(p.name for p in (run.folder / "spec" / bench).glob("*") if p.is_dir())
+        if not places:
+            fail(run.folder / "spec" / bench, "no runs")
+        for place in places:
+            figures, log = run.figures(bench, place), log_of(run, bench, place)
+            codes[(bench, place)] = need(figures, "code", log)
             if "cal_fail" in figures:
-                flags[(row.bench, place)] = figures["cal_fail"]
+                flags[(bench, place)] = figures["cal_fail"]
             if "cal_cycles" in figures:
-                cycles[(row.bench, place)] = figures["cal_cycles"]
+                cycles[(bench, place)] = figures["cal_cycles"]
     seen = sorted(set(codes.values()))
     margin_runs = sum(1 for bench, _ in codes if bench == "cal_margin")
     if len(seen) == 1:
@@ -1089,11 +1093,12 @@ def calibration(run, by_name, corners, folder, model_margin):
         step = (f"{plain(round(cond.vdd * high_factor, 4))} to "
                 f"{plain(round(cond.vdd * low_factor, 4))} V")
         supplies.setdefault(step, []).append(where)
-    fill["drift_supplies"] = words_list([f"{step} at {words_list(where)}"
-                                         for step, where in supplies.items()])
+    steps_text = [f"{step} at {words_list(where)}" for step, where in supplies.items()]
+    fill["drift_supplies"] = (", ".join(steps_text[:-1]) + ", and " + steps_text[-1]
+                              if len(steps_text) > 1 else steps_text[0])
     fill["drift_bits"] = fmt(drift.worst.value)
-    fill["drift_after"] = (f"{fmt(min(figure(run, 'drift', w, 'margin_after_mv') for w, *_ in steps))}"
-                           f" to {fmt(max(figure(run, 'drift', w, 'margin_after_mv') for w, *_ in steps))}")
+    after = [figure(run, "drift", where, "margin_after_mv") for where, *_ in steps]
+    fill["drift_after"] = f"{fmt(min(after))} to {fmt(max(after))}"
     return fill
 
 
@@ -1115,6 +1120,23 @@ def layout(column):
         fail(column.folder / "spec" / "values.csv", "no column_bits or column_resolve row")
     if not (HERE / "column.png").is_file():
         fail(HERE / "column.png", "no such file (doc/plot_column.py draws it)")
+    script = "layout/column.tcl"
+    drawn = column.source_file(script) == read_text(PROJECT / script)
+    last = {}
+    for name in (script, "doc/column.png"):
+        last[name] = column.git("log", "-1", "--format=%H", "--", name, cwd=PROJECT)
+    clean = column.git("status", "--porcelain", "--", script, "doc/column.png", cwd=PROJECT) == ""
+    after = bool(last[script] and last["doc/column.png"]) and subprocess.run(
+        ["git", "-C", str(PROJECT), "merge-base", "--is-ancestor", last[script],
+         last["doc/column.png"]], capture_output=True).returncode == 0
+    if drawn and clean and after:
+        picture = (f"The picture was committed with or after the last change of {script} "
+                   f"(commit {last[script][:7]}), from which the column of run S2 was drawn, so "
+                   "it shows the layout of run S2.")
+    else:
+        picture = ("Note that the picture may not show the layout of run S2, because "
+                   f"{script} has changed since the picture was drawn, or differs from the "
+                   "run's copy.")
     return {
         "column_width": f"{width:.2f}",
         "column_height": f"{height:.2f}",
@@ -1132,6 +1154,7 @@ def layout(column):
         "column_resolve": f"{fmt(resolve[0].value)} ns at "
                           f"{column.conditions('column_read', resolve[0].where).text()}",
         "column_png": "column.png",
+        "column_picture": picture,
     }
 
 
