@@ -145,3 +145,13 @@ model-access: all column
 	  signoff sim $(CONFIG) model --corner $$c --at temp=0,27,70 --at vdd=1.08,1.2,1.32 -j 5 \
 	    --out build/signoff/model-access-$$c | tee build/signoff/model-access-$$c.log || rc=1; done; \
 	  python3 model/records.py access build/signoff/model-access-tt build/signoff/model-access-ss || rc=1; exit $$rc
+
+# ---------------------------------------------------------------- datasheet
+# doc/datasheet.md and its plots from the last sign-off run (build/signoff/victrip and
+# column) and the model's records. NO_MODEL=1 leaves the model's parts out and says so.
+DATASHEET_RUN ?= build/signoff
+DATASHEET_RECORDS ?= doc/records
+.PHONY: datasheet
+datasheet:
+	$(PYTHON_EXE) doc/make_datasheet.py --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS) \
+	  $(if $(NO_MODEL),--no-model)
