@@ -72,7 +72,7 @@ def compose(deck, params, mismatch=False):
         body.append(line)
     head = [lines[0], header_text(mismatch), ".options method=gear reltol=1e-4",
             f".include {os.environ['SIGNOFF_NETLIST']}", f".include {ROOT / 'spice' / 'ctrl.sp'}",
-            f".include {ROOT / 'spice' / 'decoder.sp'}"]
+            f".include {ROOT / 'spice' / 'decoder.sp'}", f".include {ROOT / 'spice' / 'replica_column.sp'}"]
     head += [f".param {name}={value:.9g}" for name, value in params.items()]
     return "\n".join(head + body)
 
@@ -198,25 +198,21 @@ def measure(vdd):
     run("bitcell.sp")
     w_cell = waves("bitcell.txt", scale="v-sweep")
 
+    run("levels.sp")
+    w_lev = waves("levels.txt")
+    close = EDGE + PERIOD / 2
+    level, t_off = levels(w_lev, [f"xd{c}.rbl" for c in range(vm.CODES)], vdd, close)
+    level_rep, _ = levels(w_lev, [f"xr{c}.rbl" for c in range(vm.CODES)], vdd, close)
+    t_pre_on = wv.cross(w_lev, "pre", 0.9 * vdd, "fall", 0.0)
+    p["v_level"], p["v_level_rep"] = level, level_rep
+    p["i_crow"] = np.array([-wv.average(w_lev, f"i(vd{c})", 0.5e-9, t_pre_on) for c in range(vm.CODES)])
+
     log = run("sa_code.sp", {"cbl": c_wide})
     w_tran = waves("sa_code_tran.txt")
-    close = EDGE + PERIOD / 2
-    level, t_off = levels(w_tran, [f"rl{c}" for c in range(vm.CODES)], vdd, close)
-    level_rep, _ = levels(w_tran, [f"rr{c}" for c in range(vm.CODES)], vdd, close)
-    w_dc = waves("sa_code_dc.txt", scale="v-sweep")
-    trips = trip_points(w_dc, [f"sl{c}" for c in range(vm.CODES)], vdd)
-    trips_rep = trip_points(w_dc, [f"sr{c}" for c in range(vm.CODES)], vdd)
-    if np.ptp(trips) > 1e-3 or np.ptp(trips_rep) > 1e-3:
-        raise BenchError("the nominal amplifiers' trip points differ by more than 1 mV")
-    t_pre_on = wv.cross(w_tran, "pre", 0.9 * vdd, "fall", 0.0)
-    p["v_level"], p["v_level_rep"] = level, level_rep
-    p["v_trip"], p["v_trip_rep"] = float(np.mean(trips)), float(np.mean(trips_rep))
-    p["i_crow"] = np.array([-wv.average(w_tran, f"i(vl{c})", 0.5e-9, t_pre_on) for c in range(vm.CODES)])
+    (p["v_trip"], p["v_trip_rep"]) = trip_points(waves("sa_code_dc.txt", scale="v-sweep"), ["st", "str"], vdd)
     t_sa, t_bl_block = np.full(vm.CODES, math.nan), np.full(vm.CODES, math.nan)
-    t_rwl = wv.cross(w_tran, "rwlb", vdd / 2, "rise", t_off)
+    t_rwl = wv.cross(w_tran, "rwlb", vdd / 2, "rise", EDGE)
     for c in range(1, 5):
-        if level[c] <= p["v_trip"]:
-            continue
         t_cross = wv.cross(w_tran, f"rb{c}", p["v_trip"], "fall", t_rwl)
         t_sa[c] = wv.cross(w_tran, f"sb{c}", vdd / 2, "fall", t_rwl) - t_cross
         t_bl_block[c] = t_cross - t_rwl
@@ -264,6 +260,7 @@ def main():
         ("code", out["code"]), ("cal_fail", out["cal_fail"]),
         ("c_rbl_ff", p["c_rbl"] * 1e15), ("i_read_ua", p["i_read"] * 1e6), ("i_leak_pa", p["i_leak"] * 1e12),
         ("v_trip_mv", p["v_trip"] * 1e3), ("m_mv", out["m_mv"]), ("d_r_mv", out["d_r_mv"]),
+        ("m_rep_pass_mv", vm.margin_rep(p, out["code"] - 1) * 1e3),
         ("sigma_trip_mv", p["sigma_trip"] * 1e3), ("sigma_noise_mv", p["sigma_noise"] * 1e3),
         ("spread_mean_mv", shown["spread_mean_mv"]), ("t_bl_block_ns", shown["t_bl_block_ns"]),
         ("t_wl_ns", p["t_wl"] * 1e9), ("t_bl_ns", out["t_bl_ns"]), ("t_sa_ns", p["t_sa"][code] * 1e9),

@@ -62,6 +62,7 @@ CQ     Q      0  10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+option reltol=1e-3
 run
 wrdata slice.txt v(pin_clk) v(pre) v(rwl0) v(rwl1) v(lat) v(sao) v(q) v(xcol.rbl) i(vddc) i(vddd) i(vddo)
 .endc
