@@ -283,3 +283,28 @@ wait for the column's next draw together with entry 33.
    planted now drops the replica's RBL wire load (code 3 at tt, ss, ff and fs, code 4 at sf;
    margin 157.0 mV at ff and 152.0 at fs, so the margin row fails); with 6 fF left in its
    place the code stays at 2, which is not caught either.
+
+## The model
+
+38. **No operating point for .noise at the trip point.** Symptom: sa_code's .noise stopped
+   with 'Too many iterations without convergence' once VTRIP was set to the trip point the
+   dc sweep had found. Cause: there the positive-feedback device holds the inverter at its
+   switching point, with no stable operating point. Fix: the noise is taken 5 mV above the
+   trip point, with the other amplifiers unlinked from VTRIP (sigma_noise 1.6-1.9 mV over the
+   five corners, make model).
+39. **The read path's probe named LE.** slice.sp wrote v(le) and ngspice stopped with a
+   syntax error: `le` is its less-or-equal operator. The bench's nets are LAT and LATB.
+40. **The model's first margin came from the amplifier's schematic.** Symptom: on a lumped
+   C_RBL with the schematic amplifier the model's margin at code 2 was 153.8 mV at ff and
+   128.3 at fs (the bench at the five corners on commit bd632f0), over the margin row's 121.7
+   and 126.7 mV. Cause:
+   the schematic has none of the drawn column's PRE-to-RBL wiring, so its level after PRE's
+   fall lost 27 to 42 mV less to injection. Fix: the levels and the PRE current come from the
+   drawn column's extraction and the replica's from replica_column (levels.sp); the level at
+   code 2 is then 425 mV at tt against trim's 427 mV on the same extraction (make model on
+   commit 0e0dec5).
+41. **A weaker read port was no fault for the model's row.** The fault that the model was to
+   catch, a read-access device drawn narrower in the bit cell's schematic, moved the model's
+   access by 0.15 % at tt (I_read 49.1 to 43.2 uA), because the output latch's delay, not the
+   bit line, sets the access at every corner. The planted fault is the amplifier's inverter
+   pull-up drawn at L = 7 um, which the model's resolve time takes up.
