@@ -152,6 +152,12 @@ model-access: all column
 DATASHEET_RUN ?= build/signoff
 DATASHEET_RECORDS ?= doc/records
 .PHONY: datasheet
-datasheet:
-	$(PYTHON_EXE) doc/make_datasheet.py --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS) \
+datasheet: $(DATASHEET_RUN)/victrip/report.json $(DATASHEET_RUN)/column/report.json
+	python3 doc/make_datasheet.py --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS) \
 	  $(if $(NO_MODEL),--no-model)
+
+# From a clean clone there is no sign-off run yet: make it (about 30 minutes on 8 cores).
+build/signoff/victrip/report.json: | all column
+	signoff run $(CONFIG) || test -f $@
+build/signoff/column/report.json: | all column
+	signoff run signoff/column.toml || test -f $@

@@ -91,7 +91,7 @@ RECORDS = {
     "model": ("model.csv", ("corner", "figure", "value", "unit")),
     "margin": ("model_margin.csv", ("corner", "bin_low_mv", "bin_high_mv", "count")),
     "p_error": ("model_p_error.csv", ("corner", "code", "margin_mv", "p_error")),
-    "access": ("model_access.csv", ("corner", "temp", "vdd", "access_model_ns", "access_tran_ns")),
+    "access": ("model_access.csv", ("corner", "temp", "vdd", "access_model_ns", "access_tran_ns", "status")),
 }
 
 CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green", "sf": "tab:red",
@@ -262,7 +262,7 @@ def read_record(path, columns, optional=()):
             fail(where, f"{len(fields)} fields, expected {len(columns)}")
         row = {}
         for name, value in zip(columns, (f.strip() for f in fields)):
-            if name in ("corner", "figure", "unit"):
+            if name in ("corner", "figure", "unit", "status"):
                 if not value and name != "unit":
                     fail(where, f"{name} is empty")
                 row[name] = value
@@ -285,7 +285,7 @@ def read_records(folder):
         if not path.is_file():
             fail(path, "no such file (the model's record; make datasheet NO_MODEL=1 leaves "
                        "the model's parts out)")
-        records[key] = read_record(path, columns, optional=("access_tran_ns",))
+        records[key] = read_record(path, columns, optional=("access_tran_ns", "access_model_ns"))
     for row in records["margin"][1]:
         if row["bin_high_mv"] <= row["bin_low_mv"] or row["count"] < 0 \
                 or row["count"] != int(row["count"]):
@@ -293,6 +293,10 @@ def read_records(folder):
     for row in records["p_error"][1]:
         if not 0 <= row["p_error"] <= 1 or row["code"] != int(row["code"]):
             fail(folder / RECORDS["p_error"][0], f"bad row {row}")
+    for row in records["access"][1]:
+        if row["status"] != "ok" or row["access_model_ns"] is None:
+            fail(folder / RECORDS["access"][0], f"the run at {row['corner']} {row['temp']:g} C "
+                                                f"{row['vdd']:g} V failed: {row['status']}")
     return records
 
 

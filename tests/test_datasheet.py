@@ -135,7 +135,7 @@ def test_a_record_gives_its_run_and_rows_with_an_empty_transistor_figure_as_none
                                optional=("access_tran_ns",))
     assert run == "test record: two points, the second without a transistor figure"
     assert rows[0] == {"corner": "ss", "temp": 0, "vdd": 1.08, "access_model_ns": 4.0,
-                       "access_tran_ns": 3.96}
+                       "access_tran_ns": 3.96, "status": "ok"}
     assert rows[1]["access_tran_ns"] is None
 
 
@@ -180,3 +180,15 @@ def test_figures_print_as_the_project_prints_them(value, text):
 def test_a_blank_cell_never_reaches_a_table():
     with pytest.raises(DatasheetError, match="blank or short row"):
         ds.table(["Row", "Value"], [["access", ""]])
+
+
+def test_a_failed_access_run_in_the_record_fails(tmp_path):
+    head = "# test record\n"
+    (tmp_path / "model.csv").write_text(head + "corner,figure,value,unit\ntt,code,2,\n")
+    (tmp_path / "model_margin.csv").write_text(head + "corner,bin_low_mv,bin_high_mv,count\ntt,60,62,10\n")
+    (tmp_path / "model_p_error.csv").write_text(head + "corner,code,margin_mv,p_error\ntt,2,68,1e-40\n")
+    (tmp_path / "model_access.csv").write_text(
+        head + "corner,temp,vdd,access_model_ns,access_tran_ns,status\n"
+        "ss,0,1.08,4.0,3.96,ok\nss,70,1.08,,,failed: slice.sp failed (exit 1)\n")
+    with pytest.raises(DatasheetError, match="failed: slice.sp"):
+        ds.read_records(tmp_path)
