@@ -35,28 +35,28 @@ class ModelError(Exception):
 # ---------------------------------------------------------------- parameters
 # name: unit, and whether it must be positive
 PARAMETERS = {
-    "vdd":         ("V",  True),
-    "v_trip":      ("V",  True),
-    "v_trip_rep":  ("V",  True),
-    "c_rbl":       ("F",  True),
-    "i_read":      ("A",  True),
-    "i_leak":      ("A",  True),
-    "sigma_trip":  ("V",  True),
-    "sigma_noise": ("V",  True),
-    "t_wl":        ("s",  True),
-    "t_le":        ("s",  True),
-    "t_out":       ("s",  True),
-    "t_pre":       ("s",  True),
-    "t_window":    ("s",  True),
+    "vdd":          ("V", True),
+    "v_trip":       ("V", True),
+    "v_trip_rep":   ("V", True),
+    "c_rbl":        ("F", True),
+    "i_read":       ("A", True),
+    "i_leak":       ("A", True),
+    "sigma_trip":   ("V", True),
+    "sigma_noise":  ("V", True),
+    "t_wl":         ("s", True),
+    "t_le":         ("s", True),
+    "t_out":        ("s", True),
+    "t_pre":        ("s", True),
+    "t_window":     ("s", True),
     "t_window_rep": ("s", True),
-    "e_periph":    ("J",  True),
-    "v_sa":        ("V",  False),
+    "e_periph":     ("J", True),
+    "v_sa":         ("V", False),
 }
 PER_CODE = {
-    "v_level":     ("V",  True),
-    "v_level_rep": ("V",  True),
-    "i_crow":      ("A",  False),
-    "t_sa":        ("s",  True),
+    "v_level":      ("V", True),
+    "v_level_rep":  ("V", True),
+    "i_crow":       ("A", False),
+    "t_sa":         ("s", True),
 }
 
 

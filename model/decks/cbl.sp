@@ -3,7 +3,7 @@ victrip model: read bit-line capacitance of the drawn column
 * cbl.sp    C_RBL of the extracted column, in the read configuration
 * ------------------------------------------------------------------------------------------
 * PRE off, SAEN on, every wordline low, cells holding 0 (read drivers on, as under a read of
-* a 1). RBL starts at 0.5 VDD and a 1 uA sink discharges it: C_RBL = I / (dV/dt) over the
+* a 1). RBL starts at 0.5 VDD and a 2 uA sink discharges it to 0: C_RBL = I / (dV/dt) over the
 * band the read swings through (the model picks the band).
 
 * ---- supplies and controls
@@ -19,7 +19,7 @@ XCOL VDD VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 CSAO   SAO    0  2f                                $ an output latch's input
 
 * ---- the sink
-ISINK  xcol.rbl 0 PWL(0 0 1n 0 1.05n 1u)
+ISINK  xcol.rbl 0 PWL(0 0 1n 0 1.05n 2u)
 
 .ic v(xcol.rbl)={0.5*vdd}
 .ic v(xcol.xc0_q)=0 v(xcol.xc1_q)=0 v(xcol.xc2_q)=0 v(xcol.xc3_q)=0 v(xcol.xc4_q)=0 v(xcol.xc5_q)=0
@@ -27,7 +27,7 @@ ISINK  xcol.rbl 0 PWL(0 0 1n 0 1.05n 1u)
 .ic v(xcol.xc12_q)=0 v(xcol.xc13_q)=0 v(xcol.xc14_q)=0 v(xcol.xc15_q)=0
 
 * ---- analysis
-.tran 50p 30n
+.tran 50p 40n
 .control
 set wr_singlescale
 set wr_vecnames
