@@ -4,7 +4,7 @@ victrip cal_margin: calibrate the replica, then the margin of a data column read
 * ------------------------------------------------------------------------------------------
 * The replica column, one data column, ctrl's own phase generator and the decoder's wordline
 * path (the very gates that time a read in the macro) and the calibration logic in Icarus
-* through d_cosim. Edge 15 reads the data column's word 0, a stored 1 above fifteen cells
+* through d_cosim. Edge 13 reads the data column's word 0, a stored 1 above fifteen cells
 * holding 0. CLK then stays high, so PRE stays off and SAEN and the wordline stay on; half a
 * period after the edge, where the macro's output latch closes, a 65 nA sink ramps RBL down
 * at about 1 mV/ns (about 63 fF on the drawn column) for V_trip. meas/cal_margin.py takes the margin over that half period.
@@ -47,7 +47,9 @@ ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
 .csparam tramp={tramp}
 .csparam vstop={0.4*vdd}
 
-* step cap 400p and the read at edge 15: margin within 0.4 mV of a 200p cap at tt, ss and ff,
+* read at edge 13 (calibrations up to code 4; the planted replica fault lands on code 4 at sf):
+* margin within 0.02 mV of the read at edge 15 at tt, ff and sf, 28 against 32 s a run
+* step cap 400p: margin within 0.4 mV of a 200p cap at tt, ss and ff,
 * about 1.3x faster; 500p stopped one mismatch run on a collapsed timestep (CI time, Levers)
 .tran 400p {tstop} uic
 .control

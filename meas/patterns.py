@@ -11,7 +11,8 @@ calibration logic sees; a calibration of C cycles raises READY after edge C. The
 the nominal corners start two cycles after the slowest calibration seen there (FIRST_ACCESS);
 those whose calibration can land anywhere (mismatch samples, a supply step) wait out the
 worst case of 20 cycles (FIRST_ACCESS_ANY), except cal_margin, whose 105 runs a sign-off
-start after a calibration up to code 5 (FIRST_ACCESS_MARGIN; codes 2-3 seen over the samples).
+start after a calibration up to code 4 (FIRST_ACCESS_MARGIN; code 2 seen over the samples, code
+4 under the planted replica fault at sf).
 ctrl drops an access before READY, so a calibration slower than assumed shows as bits wrong
 or, in cal_margin, as an error, never as a pass. Inputs for the access at edge k change HOLD
 after edge k - 1 and stay until HOLD after edge k.
@@ -30,7 +31,7 @@ CAL_CYCLES_MAX = 20                       # worst case (architecture, Interface 
 CAL_CYCLES_SEEN = 10                      # slowest at the five corners: code 3
 FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
-FIRST_ACCESS_MARGIN = 4 + 2 * 5 + 1       # READY after edge 4 + 2 code, up to code 5
+FIRST_ACCESS_MARGIN = 4 + 2 * 4 + 1       # READY after edge 4 + 2 code, up to code 4
 TRIP_RAMP_TIME = 200e-9  # cal_margin, drift: time after the read for the trip-point ramp
 TRIP_RAMP_START = PERIOD / 2  # ... which starts where the output latch closes
 STANDBY_EDGES = 2000   # standby: 20 us stopped; at ff 70 C the read bit lines leak down at 90 mV/us for about 5 us

@@ -32,7 +32,8 @@ energies, keep reltol 1e-4.
 19 of the 21 runs agree within 0.5 mV (the adopted settings 0.2-0.5 mV lower). Samples 9 and
 16 calibrated to code 3 under the adopted settings and to code 2 under the others: they sit on
 the boundary between the two codes, where the replica's decision turns on a fraction of a
-millivolt. The read at edge 15 covers calibrations up to code 5 (codes 2 and 3 seen); a later
+millivolt. The read at edge 15 covered calibrations up to code 5 (codes 2 and 3 seen; it is at
+edge 13 now, below); a later
 READY makes the post script fail, never pass. Both rows were measured on the schematic column
 (6 fF of RBL wiring), before the drawn column's extraction replaced it.
 
@@ -151,3 +152,20 @@ The measured cost a bench, from the runs' own folders in that first run (wall ti
 with 8 runs side by side): mats 5 x 25 minutes, cal_margin 105 x 42 s, read_access 3 x 8
 minutes, read_energy 5 x 4 minutes, standby 2 x 8 minutes (both stopped early), trim 5 x 2.5
 minutes, drift 5 x 1.1 minutes, sa_startup 5 x 0.6 minutes.
+
+### cal_margin's read edge
+
+The read moved from edge 15 to edge 13, which still covers a calibration up to code 4: every
+one of the 105 runs of the CI run of commit 2c8cd89 landed on code 2, and the planted replica
+fault lands on code 4 at sf (READY after edge 12). One nominal run at tt, ff and sf each
+(`signoff sim ... cal_margin --corner C --samples 0`) on commit 3746433 with the read at edge
+13 gave margins of 91.765, 121.68 and 58.60 mV against 91.77, 121.66 and 58.61 in that CI run,
+and about 28 s a run against 32.
+
+### The model and the flow
+
+The model's bench (model/bench.py) takes about 45 s of user time at a corner: levels.sp
+21 s, slice.sp 9 s (19.5 at reltol 1e-4; the access 0.14 % apart at 1e-3), spread.sp 8 s,
+sa_code.sp 4 s, cbl.sp 2 s (`make model` on commit 0e0dec5: 4.4 user minutes for the five
+corners). CI runs it twice, once for its rows and once under the planted amplifier fault.
+`make flow` takes about 54 s of user time and 18 s of system time on 2 cores.
