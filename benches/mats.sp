@@ -3,8 +3,8 @@ victrip mats: calibrate at the corner, then MATS+ over all 16 words and an addre
 * mats.sp    MATS+ over the whole macro after calibration
 * ------------------------------------------------------------------------------------------
 * The whole macro as transistors, the calibration logic in Icarus through d_cosim. Program in
-* meas/patterns.py: RST_N rises at 12 ns, accesses from edge 13 (two cycles after the slowest
-* calibration seen); MATS+ {w0; up(r0,w1); down(r1,w0)}, an address hop between complementary
+* meas/patterns.py: RST_N rises at 12 ns, accesses from edge 11 (two cycles after the slowest
+* calibration seen, code 2); MATS+ {w0; up(r0,w1); down(r1,w0)}, an address hop between complementary
 * addresses with alternating data (design review R1, R3), an idle cycle then reads of 0 and
 * 1 (F5). meas/mats.py judges each read on Q 9 ns after its edge, once the output latch has
 * closed; a missing bit counts as wrong.
