@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------------------
 * dlat.sp    Hand-drawn low-leakage D latch for ctrl's inputs
 * ------------------------------------------------------------------------------------------
-* Transparent while G = 1 (GB its complement). On this kit a PMOS leaks 4.5x less at
-* L = 0.2 um than at 0.13 um (ff 1.32 V 70 C), while an NMOS leaks least at 0.13 um and
-* W = 0.2 um: every PMOS here is L = 0.2 um, every NMOS 0.2/0.13 um.
+* On this kit a PMOS leaks 4.5x less at L = 0.2 um than at 0.13 um (ff 1.32 V 70 C), while
+* an NMOS leaks least at 0.13 um and W = 0.2 um: every PMOS here is L = 0.2 um, every NMOS
+* 0.2/0.13 um.
 .subckt dlat D G GB Q VDD VSS
 
 * ---- input clocked inverter, D -> NB while G = 1

@@ -1,7 +1,6 @@
 * ------------------------------------------------------------------------------------------
 * outlatch.sp    Output latch and Q buffer for one bit
 * ------------------------------------------------------------------------------------------
-* Transparent while LE = 1 (LEB its complement); holds the word read until the next read.
 * PMOS at L = 0.2 um and NMOS at 0.2/0.13 um, the least-leaking sizes at ff 1.32 V 70 C.
 .subckt outlatch SAO LE LEB Q VDD VSS
 
