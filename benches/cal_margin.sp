@@ -2,18 +2,17 @@ victrip cal_margin: calibrate the replica, then the margin of a data column read
 * ------------------------------------------------------------------------------------------
 * cal_margin.sp    Calibration, then a data column's read-1 margin
 * ------------------------------------------------------------------------------------------
-* The replica column, one data column, ctrl's own phase generator and the decoder's wordline
-* path (the very gates that time a read in the macro) and the calibration logic in Icarus
-* through d_cosim. Edge 15 reads the data column's word 0, a stored 1 above fifteen cells
-* holding 0. CLK then stays high, so PRE stays off and SAEN and the wordline stay on; half a
-* period after the edge, where the macro's output latch closes, a 65 nA sink ramps RBL down
-* at about 1 mV/ns (about 63 fF on the drawn column) for V_trip. meas/cal_margin.py takes the margin over that half period.
+* ctrl's phase generator and the decoder's wordline path time the read, as in the macro; the
+* calibration logic runs in Icarus through d_cosim.
 .include spice/ctrl.sp
 .include spice/replica_column.sp
 .include spice/decoder.sp
 .include spice/victrip_cal.sp
+* stimulus: edge 15 reads word 0, a stored 1 over fifteen 0s; CLK then stays high, so PRE
+* stays off and SAEN and the wordline stay on
 .include build/stim/cal_margin.sp
 
+* ---- supplies
 VDD    VDD    0  {vdd}
 VDDD   VDDD   0  {vdd}
 VBENCH vbench 0  {vdd}                             $ input buffers only
@@ -29,24 +28,30 @@ XPH clkx cex wex READY PRE_R EVAL_R ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE L
 + PRER PREBR SAENR RWLR VDD 0 ctrl_phase
 XCAL clkx rstx REPOUT PRE_R EVAL_R T0 T1 T2 READY CAL_FAIL VDDD 0 victrip_cal_a
 XREP RWLR PRER PREBR SAENR T0 T1 T2 REPOUT VDD VDD 0 replica_column
+
 * ---- wordline: word 0 through the decoder on ctrl's ENR, as in the macro
 XDEC 0 0 0 0 ENR ENW RWL0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 VDD 0 decoder
 CRWL RWL0 0 12f                                    $ 15 more columns' read-access gates and the wire
+
+* ---- the data column
 XCOL VDD VDD RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + SAO PRE PREB SAEN T0 T1 T2 VDD VDD 0 column
 CSAO SAO 0 2f                                      $ an output latch's input
-* PRE and PREB carry the other 15 columns' amplifiers in the macro: their gate load, so that
-* the data column sees the macro's PRE edge (the injection at PRE's fall depends on it)
+* the other 15 columns' amplifiers on PRE and PREB, so that the data column sees the
+* macro's PRE edge: the injection at PRE's fall depends on it
 CPRE PRE 0 180f
 CPREB PREB 0 10f
-* trip ramp from half a period after the read edge (tramp, from the stimulus)
+
+* ---- trip ramp: 65 nA, about 1 mV/ns into the drawn column's 63 fF, from tramp (half a
+* period after the read edge, where the macro's output latch closes)
 ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
 * the run stops once SAO has fallen through 40 % of VDD on the ramp
 .csparam tramp={tramp}
 .csparam vstop={0.4*vdd}
 
+* ---- analysis
 * step cap 400p and the read at edge 15: margin within 0.4 mV of a 200p cap at tt, ss and ff,
 * about 1.3x faster; 500p stopped one mismatch run on a collapsed timestep (CI time, Levers)
 .tran 400p {tstop} uic
