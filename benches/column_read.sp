@@ -2,12 +2,7 @@ victrip column_read: the drawn column reads a stored 0 and a stored 1
 * ------------------------------------------------------------------------------------------
 * column_read.sp    Read of the drawn column alone
 * ------------------------------------------------------------------------------------------
-* Every cell is written to 1, then cell 0 to 0, through kit buffers on a bench supply. Two
-* read cycles at 100 MHz follow (PRE high 5 ns, RWL 175 ps after PRE falls): cell 0, then
-* cell 1, the other fourteen holding 1 on unselected word lines. The trim code is fixed at
-* 2, where calibration lands at tt (2 or 3 at the slow corners). resolve_ns: RWL0 through
-* half VDD to SAO through half VDD in the read of the 0. The column is the listed cell, so
-* signoff runs its extraction.
+* trim code fixed at 2, where calibration lands at tt (2 or 3 at the slow corners)
 .param code=2
 .param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4)}
 .csparam vdd={vdd}
@@ -17,7 +12,8 @@ VDD   VDD   0 {vdd}
 VDDSA VDDSA 0 {vdd}
 VB    VB    0 {vdd}
 
-* ---- stimulus
+* ---- stimulus: every cell written to 1, then cell 0 to 0; reads of cell 0, then cell 1 at
+* 100 MHz (PRE high 5 ns, RWL 175 ps after PRE falls), the other fourteen holding 1
 VWBL  wblx  0 PWL(0 {vdd} 3n {vdd} 3.05n 0 6n 0 6.05n {vdd})
 VWBLB wblbx 0 PWL(0 0 3n 0 3.05n {vdd})
 VWW0  ww0x  0 PWL(0 0 0.5n 0 0.55n {vdd} 2.5n {vdd} 2.55n 0 3.5n 0 3.55n {vdd} 5.5n {vdd} 5.55n 0)
@@ -41,7 +37,8 @@ VT0 TRIM0 0 {b0*vdd}
 VT1 TRIM1 0 {b1*vdd}
 VT2 TRIM2 0 {b2*vdd}
 
-* ---- device under test: unused read word lines held low
+* ---- device under test: the listed cell, so signoff runs its extraction; unused read
+* wordlines held low
 XCOL WBL WBLB RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + WWL0 WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR WWLR
 + SAO PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VDDSA 0 column
@@ -49,7 +46,7 @@ XCOL WBL WBLB RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * ---- load: the output latch's input
 XLD    saob  SAO   VDD 0 sg13g2_inv_1
 
-* ---- analysis
+* ---- analysis: resolve_ns from RWL0 to SAO, both through half VDD, in the read of the 0
 .options method=gear reltol=1e-4
 .csparam code={code}
 .control
