@@ -2,16 +2,14 @@ victrip drift: calibrate at 1.1 vdd, step the supply to 0.9 vdd, read a 0 and a 
 * ------------------------------------------------------------------------------------------
 * drift.sp    Margin after a supply step since calibration
 * ------------------------------------------------------------------------------------------
-* cal_margin's circuit (replica, one data column, ctrl's phase generator, the decoder's
-* wordline path, the calibration logic) on a supply that calibrates at 1.1 vdd and then falls
-* to 0.9 vdd over two cycles, VDDD with it. The inputs pass through kit buffers on that
-* supply. Edge 21 reads word 1 (a stored 0), edge 22 word 0 (a stored 1); CLK then stays
-* high and a 65 nA sink ramps RBL for V_trip at the new supply. meas/drift.py prints
-* margin_after_mv and bits_wrong (of 2).
+* cal_margin's circuit on a supply that falls from 1.1 vdd to 0.9 vdd after calibration,
+* VDDD and the input buffers with it.
 .include spice/ctrl.sp
 .include spice/replica_column.sp
 .include spice/decoder.sp
 .include spice/victrip_cal.sp
+* stimulus: edge 21 reads word 1 (a stored 0), edge 22 word 0 (a stored 1); CLK then stays
+* high for the trip ramp
 .include build/stim/drift.sp
 
 * ---- supply: 1.1 vdd until 165 ns (READY by then), 0.9 vdd from 185 ns
@@ -46,11 +44,13 @@ XCOL VDD VDD RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 CSAO SAO 0 2f                                      $ an output latch's input
 CPRE PRE 0 180f                                    $ the other 15 columns' amplifiers
 CPREB PREB 0 10f
-* trip ramp from half a period after the second read's edge (tramp, from the stimulus)
+
+* ---- trip ramp: 65 nA from tramp, half a period after the second read's edge
 ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
 .csparam tramp={tramp}
 .csparam vstop={0.36*vdd}
 
+* ---- analysis
 .tran 100p {tstop} uic
 .control
 set wr_singlescale

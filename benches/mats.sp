@@ -2,17 +2,15 @@ victrip mats: calibrate at the corner, then MATS+ over all 16 words and an addre
 * ------------------------------------------------------------------------------------------
 * mats.sp    MATS+ over the whole macro after calibration
 * ------------------------------------------------------------------------------------------
-* The whole macro as transistors, the calibration logic in Icarus through d_cosim. Program in
-* meas/patterns.py: RST_N rises at 12 ns, accesses from edge 13 (two cycles after the slowest
-* calibration seen); MATS+ {w0; up(r0,w1); down(r1,w0)}, an address hop between complementary
-* addresses with alternating data (design review R1, R3), an idle cycle then reads of 0 and
-* 1 (F5). meas/mats.py judges each read on Q 9 ns after its edge, once the output latch has
-* closed; a missing bit counts as wrong.
+* The whole macro as transistors, the calibration logic in Icarus through d_cosim. Program
+* in meas/patterns.py: accesses start at edge 13, two cycles after the slowest calibration
+* seen, and ctrl drops an access before READY, so a slower calibration shows as bits wrong.
 .include spice/victrip.sp
 .include build/stim/mats.sp
 
 .include benches/top_fixture.sp
 
+* ---- analysis
 .options klu
 * step cap 500p, vntol 0.1 mV, abstol 0.1 nA: 19.7 core-minutes at tt against 23.5 (CI time)
 .tran 500p {tstop} uic
