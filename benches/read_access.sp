@@ -1,15 +1,14 @@
 victrip read_access: calibrate, then clock-to-Q of rising and falling reads into 10 fF
-* Program (meas/patterns.py): after calibration, write FFFF to word 5 and 0000 to word A, then
-* read 5, A, 5, A: every Q bit rises and falls twice. meas/read_access.py prints
-* t_access_ns, the worst CLK-rise-to-Q delay (50 % to 50 %, the last crossing of the cycle),
-* of rising and falling Q; pre_to_rwl_ps, PRE's fall to the selected RWL's rise at each read
-* edge (design review, R2: PRE falls at most 150 ps before RWL reaches half VDD, never after);
-* latch_to_pre_ps, the output latch enable's fall to PRE's rise at the CLK fall after a read
-* followed by another read (R3: the latch has closed before the bit lines are precharged).
+* ------------------------------------------------------------------------------------------
+* read_access.sp    Clock-to-Q of rising and falling reads
+* ------------------------------------------------------------------------------------------
+* Program in meas/patterns.py: FFFF to word 5 and 0000 to word A, then reads of 5, A, 5, A,
+* so every Q bit rises and falls twice.
 .include spice/victrip.sp
 .include build/stim/read_access.sp
 .include benches/top_fixture.sp
 
+* ---- analysis
 .options klu
 * step cap 200p: access 4.5945 ns at ss 70 C against 4.5883 with 100p, 1.1x faster (CI time)
 .tran 200p {tstop} uic

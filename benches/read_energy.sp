@@ -1,18 +1,15 @@
 victrip read_energy: calibrate, then steady reads of an all-zero word
-* Program (meas/patterns.py): after calibration, write 0000 to word 3, then read it four times:
-* every read bit line is recharged in the low phase and discharged after the edge. The energy
-* of one whole cycle of the third read (the precharge phase before its edge and the evaluation
-* after it) is integrated from the VDD supply by meas/read_energy.py (VDDD, the calibration
-* logic's, is apart). It prints e_read_pj, the calibrated code, and the shares from each
-* block's own supply branch (design review, R8 and R9): sense amplifiers with their precharge
-* (which carries the bit lines' recharge), array cells, decoder and drivers, ctrl with clock and
-* outputs; the CLK driver's (the fixture's kit buffer on VCLKD, counted in e_read_pj: it charges
-* the macro's clock inputs); i_pre_ua, a column's mean sense-amplifier current during the
-* precharge phase; and q_false_mv, Q's highest level on the reads of 0 after a read of 0.
+* ------------------------------------------------------------------------------------------
+* read_energy.sp    Energy of one read cycle, all-zero word
+* ------------------------------------------------------------------------------------------
+* Program in meas/patterns.py: 0000 to word 3, then four reads of it, so every read bit line
+* is recharged in the low phase and discharged after the edge. The fixture's CLK driver
+* (VCLKD) charges the macro's clock inputs, and its share counts in e_read_pj.
 .include spice/victrip.sp
 .include build/stim/read_energy.sp
 .include benches/top_fixture.sp
 
+* ---- analysis
 .options klu
 * reltol 1e-3 and a 200 ps step cap: e_read 2.350 pJ against 2.359 at 1e-4 and 100 ps (tt)
 .tran 200p {tstop} uic

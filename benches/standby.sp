@@ -1,19 +1,17 @@
 victrip standby: leakage with CE low and CLK stopped, then a wake-up read
-* Program (meas/patterns.py): calibrate, write FFFF to word 6, 0000 to word 9 and a mixed
-* word to word 3, read word 3; then CLK stops low with CE low for 2000 cycles (20 us): no precharge,
-* SAEN low, the read bit lines float to their leakage level. The standby current is the mean
-* VDD current from the moment every read bit line drifts slower than 20 mV/us until 1 ns
-* before CE rises (meas/standby.py prints when that is); each block's share comes from its
-* own supply branch (R11). VDDD (calibration logic) is apart and excluded. CE then rises one
-* precharge phase (5 ns) before the wake edge, which reads word 6 (FFFF) from bit lines at
-* their standby level; a second standby of the same length ends in a read of word 9 (0000).
-* wake_bits_wrong counts the bits of both wake reads read wrong (R6, F4). tmax 20 ns: the stopped
-* stretch drifts over microseconds.
+* ------------------------------------------------------------------------------------------
+* standby.sp    Leakage with CE low and CLK stopped, then wake-up
+* ------------------------------------------------------------------------------------------
+* Program in meas/patterns.py. CLK stops low with CE low for 2000 cycles (20 us), and the
+* read bit lines float to their leakage level; each wake-up read, CE rising 5 ns before its
+* edge, starts from there. VDDD, the calibration logic's, is no part of the standby current.
 .include spice/victrip.sp
 .include build/stim/standby.sp
 .include benches/top_fixture.sp
 
+* ---- analysis
 .options klu
+* tmax 20 ns: the stopped stretch drifts over microseconds
 .tran 100p {tstop} 0 20n uic
 .control
 set wr_singlescale

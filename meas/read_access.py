@@ -1,9 +1,14 @@
+# ------------------------------------------------------------------------------------------
+# read_access.py    Post script of read_access: access and orderings
+# ------------------------------------------------------------------------------------------
 """Post script of bench read_access: clock-to-Q access and the read's orderings.
 
 t_access_ns: worst CLK-rise-to-Q delay (50 % to 50 %, Q's last crossing in the cycle) over
-every bit that changes, rising and falling; pre_to_rwl_ps: the largest gap from PRE's fall to
-the selected RWL's rise (R2); latch_to_pre_ps: the smallest gap from the output latch
-enable's fall to PRE's rise after a read (R3).
+every bit that changes, rising and falling. pre_to_rwl_ps: the largest gap from PRE's fall to
+the selected RWL's rise; PRE must fall at most 150 ps before RWL reaches half VDD, never
+after (design review, R2). latch_to_pre_ps: the smallest gap from the output latch enable's
+fall to PRE's rise after a read followed by another read; the latch must have closed before
+the bit lines are precharged (R3).
 """
 
 import patterns
