@@ -1,19 +1,11 @@
 victrip sa_loop: small-signal stability of the precharge clamp loop
 * ------------------------------------------------------------------------------------------
-* sa_loop.sp    Clamp loop gain and phase margin, codes 0 and 7
+* sa_loop.sp    Precharge clamp loop gain and phase margin
 * ------------------------------------------------------------------------------------------
-* The clamp is a one-node loop: RBL -> inverter -> X -> transfer gate -> RBL, with no series
-* point outside the cell. build/sa_cut.spice (make stim) derives it from the built netlist
-* build/xschem/sense_amp.spice: sa_cut is sense_amp with the transfer gate's RBL side brought
-* out as T, column_cut the column of spice/column.sp around it, so every device is the
-* schematic's. spice/column.sp is the LVS schematic and carries no wiring: the cut's RBL gets
-* the drawn column's RBL wiring as one capacitor (31.6 fF, the column's extraction), the real
-* column beside each is the extraction itself and checks the cut: its clamp level must equal
-* the cut one's within 1 mV, or no figure is printed. The loop is closed at DC by a
-* 0 V source between T and RBL and opened by Middlebrook's double injection there (a voltage
-* run and a current run), so the operating point is the clamp's own. Codes 0 and 7: the least
-* and the most leg conductance. PRE, PREB and SAEN come from ctrl's phase generator held in
-* the precharge phase (CLK low, CE high) with sixteen amplifiers on them.
+* The clamp is a one-node loop, RBL -> inverter -> X -> transfer gate -> RBL. It is opened at
+* T by Middlebrook's double injection (a voltage run and a current run) and closed at DC by a
+* 0 V source, so the operating point is the clamp's own. build/sa_cut.spice (make stim) cuts
+* it from the built sense_amp netlist, so every device is the schematic's.
 .include spice/ctrl.sp
 .include build/sa_cut.spice
 
@@ -21,7 +13,7 @@ victrip sa_loop: small-signal stability of the precharge clamp loop
 VDD    VDD    0  {vdd}
 VBENCH vbench 0  {vdd}                              $ the bench's own logic supply
 
-* ---- ctrl's phase generator in the precharge phase
+* ---- ctrl's phase generator in the precharge phase, sixteen amplifiers on its outputs
 XBCLK  CLK    0      vbench 0  sg13g2_buf_4         $ CLK low
 XBCE   CE     vbench vbench 0  sg13g2_buf_1         $ CE high
 XBWE   WE     0      vbench 0  sg13g2_buf_1         $ a read
@@ -29,7 +21,10 @@ XBRDY  READY  vbench vbench 0  sg13g2_buf_1         $ calibration done
 XPH    CLK CE WE READY 0 0 ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
 +      PRER PREBR SAENR RWLR VDD 0 ctrl_phase
 
-* ---- code 0: the cut column and its real twin; cells hold 0 (QB = 1: the worst leakage)
+* ---- code 0, the least leg conductance: the cut column and its real twin
+* cells hold 0 (QB = 1: the worst leakage). spice/column.sp carries no wiring, so the cut's
+* RBL gets the drawn one's as a capacitor; the twin is the extraction itself, and the two
+* clamp levels must agree within 1 mV, or no figure is printed.
 XC0    r0 t0 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 +      sc0 PRE PREB SAEN 0 0 0 VDD VDD 0 column_cut
@@ -40,7 +35,7 @@ XQ0    0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 +      sq0 PRE PREB SAEN 0 0 0 VDD VDD 0 column
 
-* ---- code 7
+* ---- code 7, the most leg conductance
 XC7    r7 t7 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 +      sc7 PRE PREB SAEN VDD VDD VDD VDD VDD 0 column_cut
