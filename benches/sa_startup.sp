@@ -2,12 +2,8 @@ victrip sa_startup: the precharge clamp reached from RBL = 0 and from RBL = VDD
 * ------------------------------------------------------------------------------------------
 * sa_startup.sp    Precharge start-up from both rails, codes 1..7
 * ------------------------------------------------------------------------------------------
-* Two columns per code (the drawn column's extraction, its own RBL), one starting from 0 V (a bit
-* line a read-0 has just discharged), one from VDD (a floated-up line). PRE comes from ctrl's
-* phase generator with sixteen amplifiers on it, in the shortest precharge the macro makes:
-* the first access after standby, CE rising 5 ns before the first CLK edge (4.46 ns of PRE at
-* ss). meas/sa_startup.py prints the largest difference of the two levels at the end of PRE
-* over codes 1..7, the codes calibration can use.
+* PRE is the shortest precharge the macro makes, the first access after standby: CE rises
+* 5 ns before the first CLK edge (4.46 ns of PRE at ss), with sixteen amplifiers on PRE.
 .include spice/ctrl.sp
 
 * ---- supplies
@@ -26,8 +22,10 @@ XBRDY  READY  vbench vbench 0  sg13g2_buf_1         $ calibration done
 XPH    CLK CE WE READY 0 0 ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
 +      PRER PREBR SAENR RWLR VDD 0 ctrl_phase
 
-* ---- columns: codes 1..7 from 0 V (XL) and from VDD (XH); cells hold 0 (QB = 1, the read
-* driver on: the worst leakage), forced through the write port; every wordline off
+* ---- columns (the drawn column's extraction): codes 1..7, the codes calibration can use
+* XCl from 0 V (a bit line a read-0 has just discharged), XCh from VDD (a floated-up line).
+* Cells hold 0 (QB = 1, the read driver on: the worst leakage), forced through the write
+* port; every wordline off.
 XCl1   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 +      saol1 PRE PREB SAEN VDD 0 0 VDD VDD 0 column
