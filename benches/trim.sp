@@ -3,7 +3,6 @@ victrip trim: precharge level per trim code on the column's own RBL, driven by c
 * trim.sp    Precharge level, steps and PRE current per trim code
 * ------------------------------------------------------------------------------------------
 .include spice/ctrl.sp
-* column: the drawn column's extraction (victrip.toml's cell column), its own RBL wiring
 
 * ---- supplies
 VDD    VDD    0  {vdd}
@@ -29,6 +28,7 @@ XWL    VDD ENR RWL0 VDD 0 wl_driver                 $ word 0's wordline across t
 CRWL   RWL0 0 6f                                    $ 7 more columns' read-access gates and wire
 
 * ---- columns: codes 0..7 and a second code 3 for the slow trip ramp
+* each the drawn column's extraction, with its own RBL wiring
 * cells 1..15 store 1 (write port held open on WBL = VDD, WBLB = 0); cell 0 stores 0 (.ic)
 VSA0   vsa0  0  {vdd}                              $ amplifier's own supply branch
 XC0    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
