@@ -1,10 +1,8 @@
 * ------------------------------------------------------------------------------------------
 * top_fixture.sp    The macro as the top-level benches drive it
 * ------------------------------------------------------------------------------------------
-* The stimulus sources (build/stim) drive kit buffers on a bench supply of their own, and the
-* buffers drive the macro's pins (nodes pin_*), so every input has a real source impedance
-* and edge. The bench supply is no part of the macro's figures, except the CLK driver's,
-* which read_energy counts as a share of its own (VCLKD).
+* Kit buffers between the stimulus (build/stim) and the macro's pins (nodes pin_*), so every
+* input has a real source impedance and edge.
 
 * ---- the macro
 XTOP pin_clk pin_rst_n pin_ce pin_we pin_a0 pin_a1 pin_a2 pin_a3
