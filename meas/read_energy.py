@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# read_energy.py    Post script of read_energy: read energy and shares
+# ------------------------------------------------------------------------------------------
 """Post script of bench read_energy: the energy of one whole read cycle of an all-zero word.
 
 The window is the third steady read: from the CLK fall before its edge (its precharge phase)

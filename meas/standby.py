@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# standby.py    Post script of standby: leakage and wake-up reads
+# ------------------------------------------------------------------------------------------
 """Post script of bench standby: the macro supply's current with CE low and CLK stopped, once
 the bit lines have settled, each block's share, and the reads after waking (R6, F4).
 
@@ -5,7 +8,8 @@ The bit lines float when SAEN falls and drift on leakage alone, so the current i
 only from settle_ns after CLK stopped: from there until the wake, no read bit line (the 16
 data columns' and the replica's), nor the write drivers' supply behind their header and a
 write bit line, drifts faster than DRIFT. A run whose bit lines have not
-settled SETTLED_SPAN before the wake gives no figure.
+settled SETTLED_SPAN before the wake gives no figure. wake_bits_wrong counts the bits of both
+wake reads read wrong.
 """
 
 import numpy as np

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------
+# topmeas.py    Measurements shared by the top-level benches
+# ------------------------------------------------------------------------------------------
 """Measurements shared by the top-level benches: the calibration's outcome and the words read.
 
 Each reads the waveforms of one run (waves.Waves) and the bench's program (patterns.Program).
