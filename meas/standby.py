@@ -7,9 +7,9 @@ the bit lines have settled, each block's share, and the reads after waking (R6, 
 The bit lines float when SAEN falls and drift on leakage alone, so the current is averaged
 only from settle_ns after CLK stopped: from there until the wake, no read bit line (the 16
 data columns' and the replica's), nor the write drivers' supply behind their header and a
-write bit line, drifts faster than DRIFT. A run whose bit lines have not
-settled SETTLED_SPAN before the wake gives no figure. wake_bits_wrong counts the bits of both
-wake reads read wrong.
+write bit line, drifts faster than DRIFT. A run whose bit lines have not settled SETTLED_SPAN
+before the wake gives no figure. wake_bits_wrong counts the bits of both wake reads read
+wrong.
 """
 
 import numpy as np
