@@ -4,11 +4,11 @@
 """cal_cosim: the calibrations that benches/cal_cosim.sp ran through d_cosim.
 
 For each release of RST_N (a rising crossing of vdd/2), up to the next reset or the end of
-the record: the rising CLK edges from the release to READY's rise (cal_cycles), the code
-on TRIM2..0 and CAL_FAIL read 2 ns after READY and again just before the next reset (they
-must hold), the trials (EVAL_R pulses) and the delay from the clock edge to READY. The first calibration prints cal_cycles, code, cal_fail,
-trials, clk_to_ready_ps; the second recal_cycles, recal_code, recal_fail, recal_trials,
-recal_clk_to_ready_ps.
+the record: the rising CLK edges from the release to READY's rise (cal_cycles), the code on
+TRIM2..0 and CAL_FAIL read 2 ns after READY and again just before the next reset (they must
+hold), the trials (EVAL_R pulses) and the delay from the clock edge to READY. The first
+calibration prints cal_cycles, code, cal_fail, trials, clk_to_ready_ps; the second
+recal_cycles, recal_code, recal_fail, recal_trials, recal_clk_to_ready_ps.
 
 Reads $SIGNOFF_DIR/cal_cosim.txt and the corner's supply from $SIGNOFF_VDD.
 """
