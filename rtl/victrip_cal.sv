@@ -1,23 +1,9 @@
 // -----------------------------------------------------------------------------------------
 // victrip_cal.sv    Start-up calibration of the precharge trim code
 // -----------------------------------------------------------------------------------------
-// From every release of rst_n, after a 2-flop reset synchroniser, trial k = 0, 1, ... 7:
-//   one cycle with pre_r = 1   (the replica precharges at code k; trim = k),
-//   one cycle with eval_r = 1  (the replica's wordline is up, precharge off; trim = k).
-// REP_OUT is caught by one flop (rep_q) at the rising edge that ends the eval cycle and acted
-// on one cycle later (design review R5), while the next trial's pre cycle has already begun
-// with trim = k + 1. A caught 1 (a read-1 held across the 10 ns window) passes: the code in
-// use is then k + 1, the guard step, which is already in trim. A pass at k = 7, or no pass by
-// k = 7, gives trim = 7 with cal_fail = 1. Then ready = 1, pre_r = eval_r = 0, trim holds
-// until the next reset.
-//
-// Edges counted from the release of rst_n: 2 synchroniser edges, the first pre cycle starts
-// at edge 3, trial k is caught at edge 5 + 2k and judged at edge 6 + 2k, so ready rises at
-// edge 6 + 2k, at most 2 + 16 + 1 + 1 = 20 (specification: 24).
-//
-// Every output is a flop. victrip_cal only enables: ctrl latches pre_r in a low-phase latch
-// and makes the replica's precharge fall and its wordline rise on the CLK edge that ends the
-// pre cycle, with the same drivers and edges as a data column (design review R4).
+// victrip_cal only enables: ctrl latches pre_r in a low-phase latch and makes the replica's
+// precharge fall and its wordline rise on the CLK edge that ends the pre cycle, with the same
+// drivers and edges as a data column (design review R4). Every output is a flop.
 `timescale 1ns/1ps
 
 module victrip_cal (
@@ -31,12 +17,20 @@ module victrip_cal (
     output logic       cal_fail   // code saturated at 7 (passed only at 7, or never)
 );
 
-    // Reset synchroniser: asserted asynchronously, released on the second rising edge.
+    // ---- reset synchroniser: asserted asynchronously, released on the second rising edge
     logic rst_meta_n, rst_sync_n;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {rst_sync_n, rst_meta_n} <= 2'b00;
         else        {rst_sync_n, rst_meta_n} <= {rst_meta_n, 1'b1};
 
+    // ---- trials k = 0..7: a pre cycle, then an eval cycle, both at trim = k
+    // REP_OUT is caught at the edge that ends the eval cycle and acted on one cycle later
+    // (design review R5), while trial k + 1's pre cycle has begun at trim = k + 1. A caught 1
+    // (a read-1 held across the 10 ns window) passes, and the code in use is then k + 1, the
+    // guard step. A pass at k = 7, or none by k = 7, gives trim = 7 with cal_fail = 1.
+    // Edges from the release of rst_n: 2 for the synchroniser, trial k's pre cycle from edge
+    // 3 + 2k, caught at 5 + 2k, judged at 6 + 2k, where ready rises: 20 at most, within the
+    // limit of 24.
     logic rep_q;    // REP_OUT caught at the edge that ends an eval cycle
     logic judge;    // rep_q holds a trial's result this cycle (eval_r one cycle late)
 
