@@ -1,26 +1,16 @@
 // -----------------------------------------------------------------------------------------
 // tb_victrip_cal.sv    Self-checking bench of victrip_cal
 // -----------------------------------------------------------------------------------------
-// A replica model passes from a chosen code upward, or never. For every pass code 0..7 and
-// for never, the bench releases rst_n between clock edges and checks, cycle by cycle, the
-// outputs against the sequence of the architecture (2 synchroniser cycles; trial k: one pre
-// cycle and one eval cycle at trim = k; judged one cycle after it is caught), the number of
-// rising edges from release to ready (6 + 2p, or 20), the final trim and cal_fail, and that
-// they hold. It also checks an asynchronous reset in mid-calibration and a second
-// calibration after it, a replica whose output changes right at the sampling edge (the flop
-// may catch either value: the code must be one of the two consistent ones, R5), and one that
-// is undecided (X) across the sampling edge. Every output is watched for X from the first
-// reset on; a self-test shows the watch sees the X outputs before that reset. Defined
-// GATE_LEVEL, it drives the flow's netlist and leaves the undecided replica out.
-//
-// Last figures: `failures = N` and `unknown_outputs = N` (output bits seen unknown after
-// reset). Exits non-zero on any failure.
+// Defined GATE_LEVEL, it drives the flow's netlist and leaves the undecided replica out.
+// flow/run.sh reads the last lines, `failures = N` and `unknown_outputs = N` (output bits
+// seen unknown after reset); the bench exits non-zero on any failure.
 `timescale 1ns/1ps
 
-// Replica stand-in. mode 0: its sense output settles mid eval cycle (at CLK fall) to
-// (trim >= pass_code). mode 1: the marginal trial's output rises exactly at the sampling edge
-// and stays high. mode 2: the marginal trial's output is X from 0.2 ns before to 0.2 ns after
-// the sampling edge, then 1. pass_code 8 never passes.
+// ---- replica stand-in; pass_code 8 never passes
+//   mode 0  the output settles mid eval cycle (at CLK fall) to trim >= pass_code
+//   mode 1  the marginal trial's output rises exactly at the sampling edge and stays high
+//   mode 2  the marginal trial's output is X from 0.2 ns before to 0.2 ns after the
+//           sampling edge, then 1
 module tb_replica (
     input  logic       clk,
     input  logic       rst_n,
@@ -47,10 +37,11 @@ module tb_replica (
             rep_out = 1'b1;   // blocking, in the same time step as the DUT's sampling flop
 endmodule
 
+// ---- bench: every pass code and never, resets, an edge race and an undecided replica
 module tb_victrip_cal;
     localparam real PERIOD = 10.0;
     localparam int  NEVER  = 8;
-    localparam int  LIMIT  = 24;      // specification: ready within 24 clock cycles
+    localparam int  LIMIT  = 24;      // the limit: ready within 24 clock cycles
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;         // high at first: outputs are X until the first reset
