@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------------------------------
 # check.tcl    Routed calibration logic: slack at one corner, antennas
 # ------------------------------------------------------------------------------------------
-# openroad -exit -no_init check.tcl, from flow/run.sh, one session for each corner and one
-# for the layout. Environment: CHECK (timing or layout), CHECK_ODB, and for timing CHECK_LIB,
-# CHECK_SDC and CHECK_SPEF. Prints "name = number" lines; any error exits non-zero.
+# flow/run.sh runs it in a session of its own for each corner (CHECK=timing) and for the
+# layout (CHECK=layout).
 proc need { name } {
   if { ![info exists ::env($name)] || ![file readable $::env($name)] } {
     puts "check.tcl: $name is not set or not readable"

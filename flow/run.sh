@@ -2,13 +2,8 @@
 # ------------------------------------------------------------------------------------------
 # run.sh    Calibration logic through the stock OpenROAD flow
 # ------------------------------------------------------------------------------------------
-# ORFS on rtl/victrip_cal.sv at 100 MHz (flow/config.mk, flow/victrip_cal.sdc), afresh under
-# build/flow. Then the logic bench on the flow's final netlist, the routed block timed at the
-# kit's slow and fast Liberty, one corner a session, with a 5 % derate (flow/check.tcl), the
-# detailed router's DRC report and the antenna check of the final layout.
-# Last lines: gl_failures, gl_unknown_outputs, then the flow's figures, violations and
-# worst_slack_ns last. A step that fails, a missing report or a figure that can't be read
-# exits non-zero with the reason, and prints no figure in its place.
+# A step that fails, a missing report or a figure that can't be read exits non-zero with the
+# reason, and prints no figure in its place.
 #
 # The flow's `make lvs` is left out: as installed the platform names no LVS deck, so it writes
 # "LVS not supported on this platform" and checks nothing; given the platform's

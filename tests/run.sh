@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------------------
 # run.sh    The project's tests, as make test runs them
 # ------------------------------------------------------------------------------------------
-# pytest, the logic bench, `signoff run` on each configuration, then the pending list.
 # A suite that cannot run counts as failed.
 set -uo pipefail
 cd "$(dirname "$0")/.."
