@@ -2,8 +2,7 @@
 # ------------------------------------------------------------------------------------------
 # check_rules.py    Latch-up tie distance and wide-metal space, measured
 # ------------------------------------------------------------------------------------------
-# Usage: $PYTHON_EXE layout/check_rules.py build/layout/column.gds
-# Prints, as name = value:
+# Figures, with each rule's limit in um:
 #   lu_b_um          largest distance from N+ outside a well to a substrate tie (LU.b: 20)
 #   m1_wide_space_um smallest space beside Metal1 wider than 0.3 over a run above 1 (0.22)
 #   m2_wide_space_um the same for Metal2 wider than 0.39 (0.24)

@@ -2,9 +2,7 @@
 # ------------------------------------------------------------------------------------------
 # rbl_coupling.py    RBL-to-RBL capacitance of two drawn columns
 # ------------------------------------------------------------------------------------------
-# Usage: python3 layout/rbl_coupling.py build/layout/pair/column_pair.spice
-# Reads Magic's extraction of two columns side by side (layout/rbl_coupling.tcl) and prints
-# the capacitance between their read bit lines and each one's total, as name = value in fF.
+# Reads the extraction that layout/rbl_coupling.tcl writes.
 import re
 import sys
 

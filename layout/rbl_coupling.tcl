@@ -1,12 +1,9 @@
 # ------------------------------------------------------------------------------------------
 # rbl_coupling.tcl    Two drawn columns side by side, extracted (C only)
 # ------------------------------------------------------------------------------------------
-# Run from the project root after make column:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rbl_coupling.tcl
-# Writes build/layout/pair/column_pair.spice; layout/rbl_coupling.py reads the RBL-to-RBL
-# capacitance from it.
-set pitch 3.62
-set x_rbl 1.905
+# Run from the project root, after make column (make rbl_coupling).
+set pitch 3.62     ;# column pitch, as layout/column.tcl
+set x_rbl 1.905    ;# RBL's Metal2 track centre
 file mkdir build/layout/pair
 cd build/layout/pair
 drc off
