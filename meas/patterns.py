@@ -139,7 +139,7 @@ def program(bench):
         return Program(ops, standby=[(first_stop, wake), (wake, wake + STANDBY_EDGES + 1)])
     if bench == "cal_margin":
         # calibrate, then one read of the data column's word 0 (a stored 1); CLK then stays high,
-        # so PRE stays off and the wordline and SAEN stay on while the trip point is ramped for
+        # so PRE stays off and the wordline and SAEN stay on while the trip point is ramped
         return Program([r(0x0, 0x0001, "margin")], first=FIRST_ACCESS_MARGIN, stop_after=TRIP_RAMP_TIME,
                        hold_high=True)
     if bench == "drift":
