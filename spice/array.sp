@@ -24,7 +24,9 @@ XCOL13 WBL13 WBLB13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL1
 XCOL14 WBL14 WBLB14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SAO14 PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VDDSA VSS column
 XCOL15 WBL15 WBLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 SAO15 PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VDDSA VSS column
 
-* ---- wordline wire in place of the drawn array's: one cell pitch (about 2 um) a column
+* ---- wordline wire outside the columns
+* Each drawn column's extraction holds its own segment of every wordline (RWL0: 1.4 fF, 1.1 of
+* it to ground), 22 fF over the 16 columns; these 5 fF are the line's run beyond them.
 CRW0   RWL0   VSS  5f
 CWW0   WWL0   VSS  5f
 CRW1   RWL1   VSS  5f
