@@ -308,3 +308,70 @@ wait for the column's next draw together with entry 33.
    access by 0.15 % at tt (I_read 49.1 to 43.2 uA), because the output latch's delay, not the
    bit line, sets the access at every corner. The planted fault is the amplifier's inverter
    pull-up drawn at L = 7 um, which the model's resolve time takes up.
+
+## Read energy: attempts in ctrl
+
+42. **ctrl's 0.91 pJ a read is PRE's and PREB's load.** Symptom: `read_energy` at tt read
+   2.3562 pJ, ctrl 0.9129 of it (`signoff sim signoff/victrip.toml read_energy --corner tt
+   --out build/signoff/e0_base`). Split: the run deck of e0_base with ctrl's supply taken
+   through one 0 V source for each group of drivers (ngspice -b in build/energy/split_base,
+   the deck rewritten by build/energy/split.py, not committed; the groups add up to 912.9
+   fJ, the bench's figure): PRE's driver 431.8 fJ, PREB's 203.6, ENR 47.0, PX 44.9, the
+   clock inverters and PN 43.4, ENRB 34.6, LE's delay chain 29.7, LEB 22.4, LE 20.9, the
+   address and WE latch gates 17.6, the replica's copies 12.6, the output latches 4.6, the
+   rest under 0.2. Cause: PRE's driver draws 369 fC at the precharge's start and none at
+   PRE's fall (no crowbar): 308 fF charged from 0 V. On the extraction PRE carries 11.68 fF
+   a column (2.21 to PREB, 3.49 to TRIM1, 3.35 to VSS) and PREB 5.17 (2.21 to PRE, 2.45 to
+   VDDSA); the 35.4 fF between the two nets swings 2.4 V across each cycle, so it costs 4 C
+   V^2 = 204 fJ a read. PREB's driver draws 157 fC at PRE's fall (131 fF) and 13 fC into
+   PREB1 at the precharge's start. The rest of ctrl, 277 fJ, is the gates and wire of its
+   own loads. Bound: with all of ctrl but PRE and PREB removed the read would still cost
+   2.08 pJ, so no change to ctrl alone meets the row. PRE's fall and PREB's rise are the
+   edges the replica copies (design review, R4), which leaves the precharge's start: sharing
+   PREB's charge into PRE there, ideally, saves C_PRE-PREB V + C_PRE,gnd V_eq = 42 + 58 fC,
+   about 0.12 pJ (2.24 pJ). Not fixed: the row stands in signoff/pending. The coupling is a
+   layout lever: PREB's track away from PRE's (or a shield) would halve the 204 fJ.
+43. **PRE and PREB shared from PN's rise: 2.367 pJ.** Attempt: a 3 um PMOS (L = 0.2 um, 2
+   fingers) between PREB and PRE, its gate SHB = NAND3(PN, CE_l, PRE low), so the share
+   starts with PX's fall and ends as PRE passes an inverter's trip point. Result: 2.3671 pJ
+   (sense amplifiers 1.3447, ctrl 0.9052, i_pre 10.71 uA, q_false 0.77 mV, every read right;
+   `signoff sim signoff/victrip.toml read_energy --corner tt --out build/signoff/a1_e_tt`),
+   11 fJ over the baseline. In the split (build/energy/split_a1) PRE's driver drew 303.7 fC
+   at the start (65 less), but PREB's drew 50.8 (38 more: XMPB3, PREB's pull-up, is still on
+   until PREB1 has risen and feeds the share from VDD), and the added devices 19.2 fJ. PRE
+   crossed half VDD 137 ps sooner, so the clamps started sooner: the amplifiers drew 67.0 fJ
+   in the first ns after CLK's fall against 52.2 (the clamp costs 16 x 7.7 uA x 1.2 V, 148
+   fJ for each ns it starts earlier). read_access at ss 70 C (`signoff sim
+   signoff/victrip.toml read_access --corner ss --at temp=70 --out
+   build/signoff/a1_acc_ss70`): t_access 4.5865 ns, pre_to_rwl 121.0 ps against 133.9
+   (failures 35), latch_to_pre 537.9 ps against 743.4 (the datasheet's ss 70 C row): PRE
+   rises sooner, and PN's added gate load delays PRE's fall (7.8 ps at tt, 1.1 of it the
+   share device's drains, from 44) while ENR is unchanged; the replica's PXR, on the same
+   PN, moves with it. The ff run was stopped before its figures (`--corner ff` runs ff at
+   three temperatures at once, over the three cores). Every read right. Not kept.
+44. **The share started from PREB1: 2.372 pJ.** Attempt: as 43, with SHB = NAND2(PREB1, PRE
+   low), so XMPB3 is off before the share, and PN is not loaded. Result: 2.3718 pJ (sense
+   amplifiers 1.3270, ctrl 0.9289, i_pre 10.50 uA, q_false 0.74 mV; `signoff sim
+   signoff/victrip.toml read_energy --corner tt --out build/signoff/a2_e_tt`; every read
+   right). Cause: PREB1 is up about 200 ps after PX's fall (XMPB1, 1 um at L = 0.2 um), and
+   by then PRE is at 0.37 V and PREB at 1.05; they meet near 0.52 V about 130 ps later, with
+   XMPB4 pulling PREB down beside the share. PRE's driver drew 367.2 fC (2 less) and the
+   added devices 12.0 fJ (build/energy/split_a2). PREB's fall lags PRE's rise by about 150
+   ps in this driver, and a share needs the two together. read_access not run: the energy
+   rose. Not kept.
+45. **The share from PN with PREB1 pulled up by SHB: 2.378 pJ.** Attempt: 43 with a 1 um
+   PMOS from VDD to PREB1 gated by SHB, to turn XMPB3 off as the share starts. Result:
+   2.3780 pJ (sense amplifiers 1.3329, ctrl 0.9283, i_pre 10.45 uA, q_false 0.77 mV;
+   `signoff sim signoff/victrip.toml read_energy --corner tt --out build/signoff/a3_e_tt`;
+   every read right). PREB's driver drew 12.9 fC at the start (XMPB3's feed gone) and PRE's
+   339.6 (30 less), but the added devices drew 45.2 fJ (build/energy/split_a3): the pull-up
+   fights XMPB2 until PX has fallen, and it turns XMPB4 on early, so PREB falls to ground
+   156 ps sooner and carries less of its charge into PRE. The stop, meant near 0.45 V, came
+   late: PREL's inverter trips with PRE near 0.65 V (its NMOS's threshold is 0.5 V at L =
+   0.13 um) and SHB then rises through 0.3 um pull-ups, 0.22 V with PRE at 0.82 V and PREB
+   at 0.01 V, so for more than 300 ps PRE charged back into PREB and on to ground (a rerun
+   of the deck with PREL saved, build/energy/split_a3b; 43 has the same gate). read_access
+   not run: the energy rose. Not kept. Left: the share needs PREB's pull-up and PRE's
+   pull-down off before it and the drivers after it, ahead of PRE's rise so that the clamps
+   start no sooner, and its stop taken from PREB's level; that is PREB's driver redone, for
+   at most the 0.12 pJ of 42.
