@@ -3,8 +3,8 @@ victrip mats: calibrate at the corner, then MATS+ over all 16 words and an addre
 * mats.sp    MATS+ over the whole macro after calibration
 * ------------------------------------------------------------------------------------------
 * The whole macro as transistors, the calibration logic in Icarus through d_cosim. Program
-* in meas/patterns.py: accesses start at edge 11, two cycles after the slowest calibration
-* seen (code 2), and ctrl drops an access before READY, so a slower calibration shows as
+* in meas/patterns.py: accesses start at edge 13, two cycles after the slowest calibration
+* seen, and ctrl drops an access before READY, so a slower calibration shows as
 * bits wrong.
 .include spice/victrip.sp
 .include build/stim/mats.sp

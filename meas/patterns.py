@@ -28,8 +28,10 @@ HOLD = 1e-9            # input hold after the edge, then the next access's value
 RAMP = 100e-12         # input and clock edges
 RESET_RELEASE = 12e-9  # between edge 0 (5 ns) and edge 1 (15 ns)
 CAL_CYCLES_MAX = 20                       # worst case (architecture, Interface and cycle)
-CAL_CYCLES_SEEN = 8                       # slowest at the five corners: code 2 (CI runs, drawn column)
-FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 8, two spare cycles
+# Every run on the drawn column calibrates to code 2 (READY after edge 8), but accesses from
+# edge 11 stopped standby at ss on a collapsed timestep at 160 ns (CI run of commit b10ec7c).
+CAL_CYCLES_SEEN = 10                      # slowest seen: code 3, on the schematic column
+FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
 FIRST_ACCESS_MARGIN = 4 + 2 * 4 + 1       # READY after edge 4 + 2 code, up to code 4
 TRIP_RAMP_TIME = 200e-9  # cal_margin, drift: time after the read for the trip-point ramp

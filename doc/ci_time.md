@@ -169,3 +169,13 @@ The model's bench (model/bench.py) takes about 45 s of user time at a corner: le
 sa_code.sp 4 s, cbl.sp 2 s (`make model` on commit 0e0dec5: 4.4 user minutes for the five
 corners). CI runs it twice, once for its rows and once under the planted amplifier fault.
 `make flow` takes about 54 s of user time and 18 s of system time on 2 cores.
+
+### Accesses from edge 11, tried and refused
+
+With every drawn-column run calibrating to code 2 (READY after edge 8), the first access of
+mats, read_access, read_energy and standby moved from edge 13 to edge 11. mats at tt read
+every bit right in 18.5 user minutes against 19.7, and read_access at ff, read_energy at tt
+and standby at ff gave the same figures as before (`signoff sim ... --corner C` on commit
+55a0df7). In the CI run of commit b10ec7c, though, standby at ss stopped with 'timestep too
+small' at 160.1 ns, so the first access is back at edge 13.
+
