@@ -130,9 +130,10 @@ the first table (gear, reltol 1e-3, step cap 200 ps):
 | the same | ff | 19.9 min | 0 bits wrong, hop 0, q_false 1.11 mV |
 
 The looser settings read 1s in place of 0s on the hop's reads right after a write (word 5
-after writes to words 5 and A, word F after a write to word 0), at tt only. Whether that is
-the simulator's error or a read after a write that is close to failing is not known yet; it
-stands in signoff/pending (read_after_write). The adopted settings read every bit right at tt
+after writes to words 5 and A, word F after a write to word 0), at tt only. The waveforms
+show the simulator's error, not a read close to failing (doc/failures.md, 46): at reltol
+2e-3 the closed output latch flips in one time step, after the read of 0 has gone right
+through the array, the amplifier and the latch. The adopted settings read every bit right at tt
 and ff; the other three corners under them are in the whole run below.
 
 ## The whole run

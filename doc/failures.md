@@ -375,3 +375,51 @@ wait for the column's next draw together with entry 33.
    pull-down off before it and the drivers after it, ahead of PRE's rise so that the clamps
    start no sooner, and its stop taken from PREB's level; that is PREB's driver redone, for
    at most the 0.12 pJ of 42.
+
+## The hop's read after a write
+
+46. **The loose run's wrong reads are the closed output latch flipping in one time step.**
+   Symptom: mats at tt with `option reltol=2e-3` (gear, 500 ps cap) reads word 5 as FFFF
+   against AAAA at edge 93 (after the writes at 91 and 92) and word F as FFFF against 0000
+   at edge 100 (after the write of word 0 at 99): 24 hop bits wrong, q_false 1213.6 mV
+   (doc/ci_time.md measured 25; this run had its accesses from edge 11, two edges earlier). The read at 97, right after
+   word 5's own write, reads right. At reltol 1e-3 every bit reads right (hop 0, q_false
+   0.80 mV). Waveforms (reltol 1e-3, in brackets 2e-3): the array and the amplifiers do the
+   same in both. At 96 the flipped cells' rising node crosses half VDD 0.662-0.677 ns after
+   the edge and reaches 1.19 V by 0.98-1.13 ns; WWL falls at 5.51 (5.52) ns; 0.4 ns after
+   the next edge the nodes sit at 1.2037/0.0003 V (1.2031/0.0003). RBL recharges to 0.537 V
+   (0.536) in the write cycles and stands at 0.4777-0.4788 V (0.4781-0.4794) as PRE falls
+   in every hop read, after a write or a read alike; a stored 1 holds 0.430-0.433 V at LE's
+   opening. On the reads of 0 RBL falls to 0.000 V, SAO falls through half VDD 1.916-1.958
+   ns after the edge (1.941-2.001), LE opens at 2.346 and 2.354 ns at 93 and 100 (2.584,
+   2.199) and closes at 5.29 with SAO at -0.001 V, and Q falls to 0 near 3 ns in both runs.
+   In the loose run at 93 and 100 Q then rises again 6.8-7.5 ns after the edge, as SAO
+   recharges from its -0.19 V dip at PRE's rise (the dip is in both runs), with LE at -0.019
+   and -0.034 V: every Q that holds 0 leaves it in one step, 224 ps at 93 and 239 ps at 100
+   (Q0 0.000 V at 6.843 ns, 0.545 at 7.082, 1.206 at 7.518), the bits just read and, at 100,
+   the odd ones held from the read at 98 (hence q_false). At 95 the same stretch was cut to
+   28-57 ps steps and Q held; at reltol 1e-3 the steps there are 243-330 ps, LE stays above
+   -0.006 V and every Q holds 0.000 V. Cause: the simulator. The closed latch has no path to
+   pull NB down (XMN2's gate, LE, is at ground; XMN4, under XMN5, is gated by S = 0), yet in
+   that step bit 0's NB goes from 1.200 to 0.352 V (0.309 at 100) and S from 0.000 to 0.991
+   (1.037), LEB dipping to 1.176 (1.153), while at 95 NB stays at 1.200 (a rerun of the loose
+   deck with the latch's nodes saved, build/signoff/raw_loose_latch, the same 24 bits): the
+   looser reltol accepted a step whose solution has the latch in its other state. Margins
+   at reltol 1e-3: SAO falls 0.40-0.60 ns before LE opens (0.43 at 93, 0.58 at 97, 0.40 at
+   100), against 0.2 ns taken as close; the read cell's QB is 1.2054 V at its wordline,
+   moving 5 mV/ns (RWL's coupling, the same on reads after reads); the latch closes 3.3 ns
+   after SAO has fallen. No read after a write is close to failing at tt. Noticed: LE's
+   opening moves with the tolerance and from read to read (2.35-2.52 ns at 1e-3, 2.18-2.58
+   at 2e-3).
+   Runs: `make -s all column`, then `signoff sim build/raw/victrip_adopted.toml mats
+   --corner tt -j 1 --out build/signoff/raw_adopted` and the same with victrip_loose.toml
+   into build/signoff/raw_loose: copies of signoff/victrip.toml whose mats deck is
+   build/raw/mats_adopted.sp or mats_loose.sp, benches/mats.sp with extra `save` and
+   `wrdata extra.txt` lines (RBL, SAO, WBL and WBLB of all columns, Q and QB of words 0, 5,
+   A and F, their RWL and WWL, PRE, PREB, SAEN, LE) and, in the loose one, reltol 2e-3.
+   Figures from build/raw/look.py and writes.py (levels and times), plot.py 93 0 91 and
+   100 0 99 (edge93_col0.png, edge100_col0.png) and zoom.py (latch_zoom.png), all under
+   build/raw and not committed. Not run: the other corners, the trapezoidal settings (9
+   bits in doc/ci_time.md). The latch rerun: build/raw/mats_loose_latch.sp (the loose deck
+   with `wrdata latch.txt` of LE, LEB and bits 0 and 1's SAO and latch nodes) through
+   victrip_loose_latch.toml. Nothing in the circuit changes; reltol 2e-3 stays refused.
