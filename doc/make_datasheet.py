@@ -465,8 +465,12 @@ class Run:
         return self._figures[key]
 
     def conditions(self, bench, where):
+        """A deck's run.sp, or the header.spice that signoff gives a command bench."""
         folder, sample = run_folder(where)
-        return read_conditions(self.folder / "spec" / bench / folder / "run.sp", sample)
+        base = self.folder / "spec" / bench / folder
+        deck = base / "run.sp"
+        return read_conditions(deck if deck.exists() or not (base / "header.spice").exists()
+                               else base / "header.spice", sample)
 
     def items(self, check="spec"):
         return {i["name"]: i for i in self.report["checks"].get(check, {}).get("items", [])}
@@ -596,7 +600,7 @@ def row_cells(row, run, benches):
     worst = with_unit(fmt(row.worst.value), unit)
     where = conditions_text(run, benches, row.bench, row.worst.where)
     values = sorted(p.value for p in row.points)
-    if "command" in benches.get(row.bench, {}):
+    if "no_corners" in benches.get(row.bench, {}):
         span = "one run"
     elif len(values) == 1:
         span = over_text(row.points)
@@ -615,7 +619,7 @@ def row_cells(row, run, benches):
 
 def conditions_text(run, benches, bench, where):
     bench_spec = benches.get(bench, {})
-    if "command" in bench_spec:
+    if "no_corners" in bench_spec:
         return "no analog corner"
     return run.conditions(bench, where).text()
 

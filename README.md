@@ -34,38 +34,51 @@ is measured at the specification's corners, and the misses are listed in signoff
 
 ## Results
 
-Every figure below is from the CI run (.ci/run) on a clean clone of commit 544c249 on
-2026-12-25 (signoff run signoff/victrip.toml, SIGNOFF FAIL with every miss listed in
-signoff/pending), on the drawn column's extraction in every bench that holds it. The whole
-run took 30.6 minutes on 8 cores and 209.6 core-minutes of user time.
+Every figure below is from the CI run (.ci/run) on a clean clone of commit 52b9bc7 on
+2026-12-25 (signoff run signoff/victrip.toml, SIGNOFF OPEN with every miss listed in
+signoff/pending; signoff/column.toml, SIGNOFF PASS), on the drawn column's extraction in
+every bench that holds it, and from the model's records in doc/records (make model and make
+model-access on commit 52eb451). The whole run took 25.4 minutes on 8 cores and 165.1
+core-minutes of user time. doc/datasheet.md gives every figure with its conditions.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| Read access into 10 fF | <= 5 ns | 4.59 ns (ss 0 C 3.96, ff 2.58) | ss 70 C | met |
+| Read access into 10 fF | <= 5 ns | 4.59 ns (ss 0 C 3.96) | ss 70 C | met |
 | MATS+ bits wrong after calibration (512) | 0 | 0 at all five corners; address hop 0; reads after an idle cycle 0 | all | met |
 | Calibrated margin | 30-150 mV | tt 91.8, ss 72.1, ff 121.7, sf 58.6, fs 126.7 mV (nominal, five corners) | sf | met |
 | Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 53.5-131.1 mV over 100 samples, every sample inside | sf, fs | met |
-| Read energy per word | <= 2 pJ | 2.36 pJ (sense amplifiers 1.33, ctrl 0.91, decoder 0.06, CLK driver 0.05; PRE current 10.5 uA a column) | tt | missed, pending |
+| Read energy per word | <= 2 pJ | 2.36 pJ (sense amplifiers 1.33, ctrl 0.91, decoder 0.06, CLK driver 0.05; PRE current 10.5 uA a column) | tt | missed after three attempts, pending |
 | Standby current, macro supply | <= 500 nA | 338.6 nA (array 117, sense amplifiers 78, decoder and drivers 56, ctrl 86) | ff | met |
 | Calibration done | <= 24 cycles | 8 cycles (code 2), CAL_FAIL 0, every run | all | met |
 | Trim span | >= 280 mV | 200.1 mV | tt | missed, pending |
 | Precharge loop phase margin | >= 45 deg | 93.6-94.6 deg | - | met |
 | Precharge start-up residual | 0-5 mV | tt 27.3, ss 45.2, ff 16.2, sf 43.5, fs 49.3 mV | fs | missed, pending |
-| Calibration-logic bench / reset test | 0 / 0 | 0 failures of 87 checks / 0 unknown outputs | - | met |
-| Model access, flow | - | not built yet | - | pending |
+| Calibration-logic bench / reset test | 0 / 0 | 0 failures / 0 unknown outputs (Icarus) | - | met |
+| Model access against the transistors | <= 15 % | 0-0.85 % over the five corners; 0-0.6 % over 0-70 C and 1.08-1.32 V at tt and ss | ff | met |
+| Flow: routing and antenna violations | 0 | 0 (55 cells, 947 um2, core 60 x 60.5 um) | - | met |
+| Flow: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.113 ns (hold at fast; setup 4.00 ns slow, 4.46 fast) | fast | met |
 | Read energy (stretch) | <= 1 pJ | 2.36 pJ | tt | stretch, missed |
+| Read-error probability (stretch, model) | <= 1e-6 | 4.9e-12 | ss | stretch, met |
 
 Project rows: hop and after_idle 0 bits at all five corners, wake 0 bits (ss, ff),
-pre_to_rwl 133.9 ps at ss 70 C (125.1 at 0 C) (at most 150), latch_to_pre 383.5 ps at ff (at least 50), q_false 0.70-1.11 mV over the five corners (mats)
-(at most 120), trim_m0 -73.0 to -14.9 mV (at most +20), trim_step_min 9.7 mV and trim_step_max
-79.1 mV at tt (25-60 mV: missed, pending), drift 0 bits at all five corners (margin after
-the supply step 51.9-115.4 mV), cal_saturate 20 cycles. The planted faults (the replica's RBL wire
-load dropped; CAL_FAIL dropped in the logic) are both caught. signoff/column.toml gives
-SIGNOFF PASS on the drawn column: DRC clean, LVS match, column_read 0 bits wrong, the layout
-fault (an RBL contact dropped) caught by LVS; its stretch row, the amplifier's resolve time,
-is 2.09 ns at ss against 0.7. Two drawn columns side by side give 0.108 fF between their RBLs
-(`make rbl_coupling`). The datasheet (doc/datasheet.md) plots the level after PRE falls
-against the code at the five corners, with the other main curves.
+pre_to_rwl 133.9 ps at ss 70 C (125.1 at 0 C; at most 150), latch_to_pre 383.5 ps at ff (at
+least 50), q_false 0.70-1.11 mV over the five corners (at most 120), trim_m0 -73.0 to -14.9
+mV (at most +20), trim_step_min 9.7 mV and trim_step_max 79.1 mV at tt (25-60 mV: missed,
+pending), drift 0 bits at all five corners (margin after the supply step 51.9-115.4 mV),
+cal_saturate 20 cycles, and the logic bench on the flow's final netlist 0 failures and 0
+unknown outputs. The four planted faults are caught: the replica's RBL wire load dropped
+(margin), the amplifier's inverter pull-up drawn at L = 7 um (the model's access, 105-133 %
+off), CAL_FAIL dropped in the logic, and an RBL contact dropped in the drawn column (LVS).
+signoff/column.toml gives SIGNOFF PASS on the drawn column: DRC clean, LVS match,
+column_read 0 bits wrong; its stretch row, the amplifier's resolve time, is 2.09 ns at ss
+against 0.7. Two drawn columns side by side give 0.108 fF between their RBLs (`make
+rbl_coupling`).
+
+The model (model/victrip_model.py) puts the calibrated code at 2 at every corner, as the
+transistors do, and its access within 1 % of the transistors', because the output latch's
+opening sets the access at every corner. Its margin, with a quasi-static trip point, is 19
+to 35 mV under the margin row's: 32.2 mV at sf and 37.0 at ss, where a third and a tenth of
+its draws fall under 30 mV (signoff/pending, margin_model; datasheet, section 8.4).
 
 ## Set up and run
 
@@ -84,7 +97,7 @@ doc/records: its figures, 10,000 draws of the margin a corner, P_error against t
 `make model-access` (the model's access beside the transistors' at tt and ss, 0 to 70 C and
 1.08 to 1.32 V, recorded in doc/records/model_access.csv), `make flow` (the calibration logic
 through the stock OpenROAD flow, its logic bench on the final netlist, slack and
-violations), `make datasheet` (doc/datasheet.md and its plots from the last sign-off run
+violations; the flow's own `make lvs` is left out, since as installed it checks nothing), `make datasheet` (doc/datasheet.md and its plots from the last sign-off run
 and the model's records; NO_MODEL=1 leaves the model's parts out and says so), `make logic`
 (the calibration logic's self-checking Icarus bench), `make netlists`, `make rtl`, `make
 stim`. `.ci/run` installs what the project uses (Debian's make,

@@ -180,3 +180,14 @@ and standby at ff gave the same figures as before (`signoff sim ... --corner C` 
 55a0df7). In the CI run of commit b10ec7c, though, standby at ss stopped with 'timestep too
 small' at 160.1 ns, so the first access is back at edge 13.
 
+## The whole run, with the model and the flow
+
+The CI run (.ci/run) on a clean clone of commit 52b9bc7 on 2026-12-25, with the model's
+bench and its planted fault, the flow, and cal_margin's read at edge 13, took 25.4 minutes on
+8 cores and 165.1 core-minutes of user time (system 0.8), as the run printed: SIGNOFF OPEN
+for victrip, SIGNOFF PASS for the column, 117 passed and 0 failed. That is under the 200
+core-minute budget. The run before it, on commit b10ec7c with accesses from edge 11, took
+189.2 core-minutes in 31.8 minutes, beside two mats runs of another worktree on the same
+machine, and failed on standby at ss (above). The same work costs more user time when the
+machine is shared, so the figure of a run alone is the one that counts.
+
