@@ -9,8 +9,10 @@ run after another in SIGNOFF_DIR:
 
     cbl.sp      C_RBL of the extracted column               -> c_rbl
     bitcell.sp  read current and read-port leakage          -> i_read, i_leak
-    sa_code.sp  level, trip point, PRE current, resolve     -> v_level, v_trip, i_crow, t_sa,
-                time against the code; .noise                  sigma_noise (and the replica's)
+    levels.sp   extracted data and replica columns against  -> v_level, v_level_rep, i_crow
+                the code: level once PRE is off, PRE current
+    sa_code.sp  the amplifiers' schematics: trip point,     -> v_trip, v_trip_rep, t_sa,
+                resolve time on a bit cell's read; .noise      sigma_noise
     spread.sp   20 mismatch draws at the calibrated code    -> sigma_trip
     slice.sp    CLK to Q through the extracted column       -> t_wl, t_le, t_out, t_pre,
                                                                e_periph; access_tran_ns
@@ -265,7 +267,7 @@ def main():
         ("spread_mean_mv", shown["spread_mean_mv"]), ("t_bl_block_ns", shown["t_bl_block_ns"]),
         ("t_wl_ns", p["t_wl"] * 1e9), ("t_bl_ns", out["t_bl_ns"]), ("t_sa_ns", p["t_sa"][code] * 1e9),
         ("t_le_ns", p["t_le"] * 1e9), ("t_out_ns", p["t_out"] * 1e9),
-        ("t_sense_model_ns", (p["t_wl"] + vm.bit_line_time(p, code) + p["t_sa"][code]) * 1e9),
+        ("t_sense_model_ns", vm.sense_time(p, code) * 1e9),
         ("t_sense_tran_ns", s["t_sense_tran"] * 1e9),
         ("e_read_pj", out["e_read_pj"]), ("e_periph_pj", p["e_periph"] * 1e12),
         ("access_model_ns", out["access_model_ns"]), ("access_tran_ns", access_tran),

@@ -68,9 +68,11 @@ def params(run):
 def where(run):
     """(corner, temp, vdd) from a run folder's name and its header."""
     header = (run / "header.spice").read_text()
-    temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M)[1])
-    vdd = float(re.search(r"^\.param\s+vdd=(\S+)", header, re.M)[1])
-    return run.name.split("_")[0], temp, vdd
+    temp = re.search(r"^\.temp\s+(\S+)", header, re.M)
+    vdd = re.search(r"^\.param\s+vdd=(\S+)", header, re.M)
+    if not temp or not vdd:
+        raise RecordError(f"{run / 'header.spice'}: no .temp or .param vdd line")
+    return run.name.split("_")[0], float(temp[1]), float(vdd[1])
 
 
 def stamp(out):

@@ -130,14 +130,18 @@ def bit_line_time(p, code):
     return p["c_rbl"] * swing / p["i_read"]
 
 
-def access(p, code):
-    """CLK to Q, s: max(t_wl + t_bl + t_sa, t_le) + t_out."""
+def sense_time(p, code):
+    """t_sense = t_wl + t_bl(c) + t_sa, s: CLK to SAO on a read of 0."""
     t_bl = bit_line_time(p, code)
     t_sa = p["t_sa"][code]
     if not math.isfinite(t_sa) or t_sa <= 0:
         raise ModelError(f"no resolve time t_sa at code {code}")
-    t_sense = p["t_wl"] + t_bl + t_sa
-    return max(t_sense, p["t_le"]) + p["t_out"]
+    return p["t_wl"] + t_bl + t_sa
+
+
+def access(p, code):
+    """CLK to Q, s: max(t_sense, t_le) + t_out."""
+    return max(sense_time(p, code), p["t_le"]) + p["t_out"]
 
 
 def energy(p, code):
