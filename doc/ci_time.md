@@ -188,6 +188,8 @@ bench and its planted fault, the flow, and cal_margin's read at edge 13, took 25
 for victrip, SIGNOFF PASS for the column, 117 passed and 0 failed. That is under the 200
 core-minute budget. The run before it, on commit b10ec7c with accesses from edge 11, took
 189.2 core-minutes in 31.8 minutes, beside two mats runs of another worktree on the same
-machine, and failed on standby at ss (above). The same work costs more user time when the
-machine is shared, so the figure of a run alone is the one that counts.
+machine, and failed on standby at ss (above). The runs of commits f05cc69 and 1233689, with
+the same benches and settings, took 165.5 and 190.5 core-minutes (25.6 and 28.6 minutes),
+the second with no other simulation on the machine: the same work varies by about 15 % in
+user time from run to run here, so the budget holds with little room.
 
