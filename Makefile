@@ -4,7 +4,7 @@
 # Every target works from a clean clone.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
-CELLS := bitcell8t sense_amp sense_amp_rep wl_driver
+CELLS := bitcell8t sense_amp wl_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/victrip.toml
 
@@ -20,23 +20,28 @@ build/stim/%.sp: meas/patterns.py
 	@mkdir -p build/stim
 	python3 meas/patterns.py $* > $@
 
-# Calibrate at typical, then MATS+ over the whole macro; prints every word read.
-typ: all
-	signoff sim $(CONFIG) mats --corner tt
+# Calibrate at typical, then MATS+ over the whole macro; prints every word read. About 20
+# minutes of one core; the words come from the run's post script once the run ends.
+TYP_RUN := build/signoff/typ
+typ: all column
+	@echo "make typ: MATS+ over the whole macro at tt, about 20 minutes of one core (run in $(TYP_RUN))"
+	@mkdir -p build/signoff
+	set -o pipefail; signoff sim $(CONFIG) mats --corner tt --out $(TYP_RUN) | tee $(TYP_RUN).log
+	@grep -h '^# ' $(TYP_RUN)/spec/mats/tt/post.log || { echo "make typ: no words read in $(TYP_RUN)/spec/mats/tt/post.log"; exit 1; }
 
 # The start-up calibration on transistors at typical (replica, a data column, ctrl's phases).
-cal: all
+cal: all column
 	signoff sim $(CONFIG) cal_margin --corner tt
 
 # The whole sign-off: every row at every corner; the verdict is the last line.
-signoff: all
+signoff: all column
 	signoff run $(CONFIG)
 
 # Each block's shortest bench once where the ranges cross, outside CI: slow and cold at the high
 # supply, fast and hot at the low supply, the skewed corners at the other supply. Logs in
 # build/crossings/; the results are recorded in doc/crossings.md.
 CROSS_BENCHES := bitcell decoder trim sa_startup sa_loop cal_margin
-crossings: all
+crossings: all column
 	@mkdir -p build/crossings
 	set -o pipefail; rc=0; for c in "ss 1.32 0" "ff 1.08 70" "sf 1.32 0" "fs 1.32 70"; do set -- $$c; \
 	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
@@ -92,20 +97,6 @@ clean:
 	rm -rf build spec
 
 # ---------------------------------------------------------------- sense amplifier checks
-# sense_amp_rep differs from sense_amp in one device only (the replica's offset); any other
-# difference between the two netlists fails `make netlists`.
-REP_DEVICE := XMN3B
-netlists: build/xschem/sense_amp_rep.same
-build/xschem/sense_amp_rep.same: build/xschem/sense_amp.spice build/xschem/sense_amp_rep.spice
-	@strip() { grep -v -e '^\*\* sch_path:' -e '^\.subckt ' -e '^$(REP_DEVICE) ' $$1; }; \
-	if ! diff <(strip build/xschem/sense_amp.spice) <(strip build/xschem/sense_amp_rep.spice); then \
-	  echo "sense_amp_rep differs from sense_amp beyond $(REP_DEVICE)"; exit 1; fi; \
-	a=$$(grep '^$(REP_DEVICE) ' build/xschem/sense_amp.spice); \
-	b=$$(grep '^$(REP_DEVICE) ' build/xschem/sense_amp_rep.spice); \
-	if [ -z "$$a" ] || [ -z "$$b" ] || [ "$$a" = "$$b" ]; then \
-	  echo "sense_amp_rep: $(REP_DEVICE) missing or equal to the data amplifier's"; exit 1; fi; \
-	touch $@
-
 # sa_loop's opened clamp loop: sense_amp with the transfer gate's RBL-side terminals (devices
 # gated by PRE or PREB between X and RBL) brought out as T, and column_cut, the column of
 # spice/column.sp with that amplifier in place of its own and RBL and T as its first ports.

@@ -141,3 +141,43 @@ less than its margin.
      - low
      - the data column's RWL is driven through the decoder's path
      - ``cal_margin`` pre_to_rwl_ps at every corner: 83.2 (ff) to 126.3 ps (fs), RWL after PRE at every corner
+   * - F9
+     - The calibration decided nothing: code 2 in 105 of 105 ``cal_margin`` runs and 5 of 5 ``mats`` runs, since code 0 sat 15-73 mV under the trip point and code 1 26-63 mV above it at every corner; the margin's spread over the corners (58.6 at sf to 126.7 mV at fs) was the process's
+     - high
+     - @F9_FIX@
+     - @F9_SHOWN@
+   * - F10
+     - The read lands late in the high phase: at ss 70 C the output latch opens 3.78 ns after CLK's rise and closes at its fall; the hop and after-idle program read 72 of 144 bits wrong with CLK high 3.5 ns
+     - low
+     - open: the shortest high phase is characterised on the second amplifier in the issue that follows it (a project row at a 45 % duty clock, the datasheet's shortest high and low phases)
+     - open
+   * - F11
+     - The injection was larger than a step: ``trim`` at tt 25 mV at code 0 to 84 at code 7 (41 to 126 at ff), the channel charge of the PRE-gated switches on RBL, against steps of 79 ... 10 mV
+     - medium
+     - @F11_FIX@
+     - @F11_SHOWN@
+   * - F12
+     - ``make typ`` failed on a fresh clone ("schematic of column: there is no file build/layout/column.spice"); typ, cal, signoff and crossings did not build the drawn column; after ``make column`` typ ran 18 minutes of one core silently and printed the figures, not the words read
+     - high
+     - typ, cal, signoff and crossings depend on the drawn column as test and model do; typ says how long it runs, then prints every word read with its expected word from the run's post script; the README gives its time
+     - @F12_SHOWN@
+   * - F13
+     - CI over its size: 211.7 core-minutes of user time on a clean clone of commit d8a1e79, against 200
+     - medium
+     - @F13_FIX@
+     - @F13_SHOWN@
+   * - F14
+     - The model's margin and the row's disagreed: margin_model 32.2 mV at sf (32 % of its draws under 30 mV) where ``cal_margin`` gave 58.6 (0 of 20 samples under)
+     - medium
+     - open: one definition of the trip point (quasi-static) and of the level (in a read, the wordline risen) for the bench and the model, in the issue that follows
+     - open (signoff/pending, margin_model)
+   * - F15
+     - The model's access agreed by construction: model/bench.py takes t_wl, t_le and t_out from the run whose CLK to Q it compares against
+     - medium
+     - open: the periphery's delays from block runs of their own, compared with a transistor run of the whole read path, in the issue that follows
+     - open
+   * - F16
+     - Set-up and hold never measured: inputs held 0.5 ns after the edge give 16 of 144 bits wrong at ss 0 C, set up 2.0 ns before it give 16 wrong at ss 70 C
+     - high
+     - open: set-up and hold of A, CE, WE and D characterised on the second amplifier and held as project rows, in the issue that follows
+     - open

@@ -661,20 +661,27 @@ def colour(corner):
     return CORNER_COLOURS[corner]
 
 
-def plot_trim(levels, vtrips, labels, path):
-    """Level after PRE falls against the code, each corner, with its trip point dashed."""
+def plot_trim(levels, vtrips, injections, labels, path):
+    """Level after PRE falls against the code, each corner, with its trip point dashed; beside
+    it the injection at PRE's fall against the code."""
     plt = pyplot()
-    fig, ax = plt.subplots(figsize=FIGSIZE)
+    fig, (ax, axi) = plt.subplots(1, 2, figsize=(FIGSIZE[0] * 1.6, FIGSIZE[1]),
+                                  gridspec_kw={"width_ratios": [3, 2]})
     for corner, values in levels.items():
         ax.plot(range(len(values)), values, marker="o", ms=3, color=colour(corner),
                 label=labels[corner])
         ax.hlines(vtrips[corner], -0.2, len(values) - 0.8, colors=colour(corner),
                   linestyles="--", lw=0.8)
+        axi.plot(range(len(values)), injections[corner], marker="o", ms=3, color=colour(corner))
     ax.set_xlabel("trim code")
     ax.set_ylabel("RBL level after PRE falls (mV)")
-    ax.set_title("Precharge level by code, each corner's V_trip dashed (bench trim)")
+    ax.set_title("Level by code, each corner's V_trip dashed (trim)")
     ax.grid(alpha=0.3)
-    ax.legend(loc="lower right")
+    ax.legend(loc="lower right", fontsize=7)
+    axi.set_xlabel("trim code")
+    axi.set_ylabel("injection at PRE's fall (mV)")
+    axi.set_title("Injection by code (trim)")
+    axi.grid(alpha=0.3)
     return save(fig, path)
 
 
@@ -1033,13 +1040,14 @@ def calibration(run, by_name, corners, folder, model_margin):
 
     # trim levels at every corner
     trim = run.folder / "spec" / "trim"
-    levels, vtrips, labels = {}, {}, {}
+    levels, vtrips, injections, labels = {}, {}, {}, {}
     trim_corners = [c for c in corners if (trim / c).is_dir()]
     if not trim_corners:
         fail(trim, "no trim runs")
     for corner in trim_corners:
         vtrips[corner] = figure(run, "trim", corner, "vtrip_mv")
         levels[corner] = [figure(run, "trim", corner, f"level{k}_mv") for k in range(8)]
+        injections[corner] = [figure(run, "trim", corner, f"inject{k}_mv") for k in range(8)]
         labels[corner] = read_conditions(trim / corner / "run.sp").text()
     rows = [[f"code {k}"] + [fmt(levels[c][k] - vtrips[c]) for c in trim_corners]
             for k in range(8)]
@@ -1047,9 +1055,12 @@ def calibration(run, by_name, corners, folder, model_margin):
     rows.append(["span, code 0 to 7"] + [fmt(levels[c][7] - levels[c][0]) for c in trim_corners])
     rows.append(["largest injection at PRE's fall"]
                 + [fmt(figure(run, "trim", c, "inject_max_mv")) for c in trim_corners])
+    rows += [[f"step, code {k} to {k + 1}"] + [fmt(levels[c][k + 1] - levels[c][k]) for c in trim_corners]
+             for k in range(7)]
     fill["trim_table"] = table(["Level above V_trip (mV)"] + [labels[c] for c in trim_corners],
                                rows)
-    fill["trim_png"] = plot_trim(levels, vtrips, labels, folder / "datasheet_trim.png").name
+    fill["trim_png"] = plot_trim(levels, vtrips, injections, labels,
+                                 folder / "datasheet_trim.png").name
 
     # margin over corners and samples, and after the supply step
     margin, mismatch, drift = by_name["margin"], by_name["margin_mismatch"], by_name["drift"]
@@ -1066,11 +1077,18 @@ def calibration(run, by_name, corners, folder, model_margin):
         step = [d for d in drift.points if d.where == p.where]
         if not step:
             fail("values.csv", f"no drift run at {p.where}")
+        landed = [v for (bench, place), v in codes.items()
+                  if bench == "cal_margin" and place.split("_")[0] == p.where]
+        if not landed:
+            fail(run.folder / "spec" / "cal_margin", f"no calibrated code at {p.where}")
+        per_code = [f"{landed.count(c)} x {fmt(c)}" for c in sorted(set(landed))]
         rows.append([run.conditions("cal_margin", p.where).text(), fmt(p.value),
-                     str(len(values)), fmt(min(values)), fmt(max(values)), fmt(mean), fmt(sigma),
+                     fmt(codes[("cal_margin", p.where)]), ", ".join(per_code), str(len(values)),
+                     fmt(min(values)), fmt(max(values)), fmt(mean), fmt(sigma),
                      fmt(figure(run, "drift", p.where, "margin_after_mv")), fmt(step[0].value)])
     fill["margin_table"] = table(
-        ["Conditions", "Nominal (mV)", "Samples", "Lowest (mV)", "Highest (mV)", "Mean (mV)",
+        ["Conditions", "Nominal (mV)", "Code, nominal", "Codes, all runs", "Samples",
+         "Lowest (mV)", "Highest (mV)", "Mean (mV)",
          "Sigma (mV)", "After the supply step (mV)", "Bits wrong after the step"], rows)
     fill["margin_png"] = plot_margin(samples, (mismatch.spec["min"], mismatch.spec["max"]),
                                      folder / "datasheet_margin.png", model_margin).name
@@ -1108,6 +1126,24 @@ def calibration(run, by_name, corners, folder, model_margin):
     after = [figure(run, "drift", where, "margin_after_mv") for where, *_ in steps]
     fill["drift_after"] = f"{fmt(min(after))} to {fmt(max(after))}"
     return fill
+
+
+def amplifier_table(draw_py):
+    """The amplifier's devices with their sizes and reasons, from the table that types out
+    its schematic, in the clone that made the run."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("draw_sense_amp", draw_py)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+        devices = module.DEVICES
+    except (OSError, SyntaxError, AttributeError) as error:
+        fail(draw_py, f"no device table: {error}")
+    rows = []
+    for name, kind, w, l, d, g, s_, _, why in devices:
+        rows.append([name, "PMOS" if kind == "p" else "NMOS", w.rstrip("u"), l.rstrip("u"),
+                     f"{d}, {g}, {s_}", why])
+    return table(["Device", "Type", "W (um)", "L (um)", "Drain, gate, source", "Reason"], rows)
 
 
 def layout(column):
@@ -1300,6 +1336,8 @@ def build(args):
     fill.update(access_section(victrip, by_name, folder, records["access"][1] if records else None))
     fill.update(calibration(victrip, by_name, corners, folder, model_margin))
     fill.update(layout(column))
+    victrip.source_file("xschem/sense_amp.sch")
+    fill["amp_table"] = amplifier_table(victrip.root / "xschem" / "draw_sense_amp.py")
     fill.update(model_section(records, model_note))
     fill.update(misses(victrip, rows, benches))
 

@@ -7,8 +7,9 @@ Prints cal_cycles, code, cal_fail; bits_wrong (of the 512 MATS+ bits; a bit not 
 undecided or missing, counts as wrong), bits_read, hop_bits_wrong (the address hop),
 idle_bits_wrong (a read of 0 and of 1, each after an idle cycle), q_false_mv (the highest
 level of a Q that holds 0 through a read of 0 after a read of 0, from that read's edge over
-one period: the output latch must open only once the amplifier has resolved), and every word
-read, with its expected word, as a comment line.
+one period: the output latch must open only once the amplifier has resolved), latch_to_pre_ps
+(the smallest gap from the output latch enable's fall to PRE's rise over every read followed by
+a read), and every word read, with its expected word, as a comment line.
 """
 
 import patterns
@@ -51,6 +52,7 @@ def body():
     wv.figure("hop_bits_wrong", wrong["hop"])
     wv.figure("idle_bits_wrong", wrong["idle"])
     wv.figure("q_false_mv", false_one * 1e3)
+    wv.figure("latch_to_pre_ps", min(topmeas.latch_to_pre(w, vdd, reads)) * 1e12)
     wv.figure("bits_wrong", wrong["mats"])
 
 

@@ -21,7 +21,7 @@ def body():
     w = wv.read(topmeas.run_dir() / "read_access.txt")
     cycles, code, fail = topmeas.calibration(w, vdd)
     reads = patterns.program("read_access").reads()
-    rises, falls, gaps, closes = [], [], [], []
+    rises, falls, gaps = [], [], []
     for (k0, before), (k, op) in zip(reads, reads[1:]):
         t_clk = wv.cross(w, topmeas.CLK, vdd / 2, "rise", patterns.edge(k) - 1e-9)
         for b in range(patterns.BITS):
@@ -30,15 +30,12 @@ def body():
                 continue
             t_q = wv.cross(w, f"q{b}", vdd / 2, "rise" if new else "fall", t_clk, t_clk + patterns.PERIOD, "last")
             (rises if new else falls).append(t_q - t_clk)
-    for i, (k, op) in enumerate(reads):
+    for k, op in reads:
         t = patterns.edge(k)
         t_pre = wv.cross(w, "xtop.pre", vdd / 2, "fall", t - 1e-9, t + 2e-9)
         t_rwl = wv.cross(w, f"xtop.rwl{op.addr}", vdd / 2, "rise", t - 1e-9, t + 3e-9)
         gaps.append(t_rwl - t_pre)
-        if i + 1 < len(reads) and reads[i + 1][0] == k + 1:
-            t_le = wv.cross(w, "xtop.xctl.le", vdd / 2, "fall", t + 4e-9, t + 7e-9)
-            t_up = wv.cross(w, "xtop.pre", vdd / 2, "rise", t + 4e-9, t + 9e-9)
-            closes.append(t_up - t_le)
+    closes = topmeas.latch_to_pre(w, vdd, reads)
     if not rises or not falls:
         raise wv.MeasureError("the program gave no rising or no falling Q")
     wv.figure("code", code)

@@ -78,6 +78,22 @@ def read_bits(w, prog, vdd):
     return out
 
 
+def latch_to_pre(w, vdd, reads):
+    """Every gap from the output latch enable's fall to PRE's rise after a read followed by a
+    read at the next edge (design review, R3); the run must save xtop.pre and xtop.xctl.le."""
+    gaps = []
+    for (k, _), (k_next, _) in zip(reads, reads[1:]):
+        if k_next != k + 1:
+            continue
+        t = patterns.edge(k)
+        t_le = wv.cross(w, "xtop.xctl.le", vdd / 2, "fall", t + 4e-9, t + 7e-9)
+        t_up = wv.cross(w, "xtop.pre", vdd / 2, "rise", t + 4e-9, t + 9e-9)
+        gaps.append(t_up - t_le)
+    if not gaps:
+        raise wv.MeasureError("the program has no read followed by a read at the next edge")
+    return gaps
+
+
 def wrong_bits(op, bits):
     return sum(1 for b, got in enumerate(bits) if got != (op.expect >> b & 1))
 

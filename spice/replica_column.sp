@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------------------
 * replica_column.sp    Calibration replica of a data column
 * ------------------------------------------------------------------------------------------
-* Its amplifier is sense_amp_rep, the data one with a wider short transfer-gate half (MN3B):
-* the larger injection at PRE's fall puts the replica's level under the data columns'
-* (design review, R10).
+* Its amplifier is sense_amp_rep, the data one with an offset device that puts the replica's
+* level under the data columns' (design review, R10).
+.include sense_amp_rep.sp
 .subckt replica_column RWLR PRER PREBR SAENR TRIM0 TRIM1 TRIM2 REPOUT VDD VDDSA VSS
 
 * ---- states forced through the write port: WWL high, write bit lines on the rails

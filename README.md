@@ -87,6 +87,12 @@ make typ     # calibrate at typical, then MATS+ over the whole macro; prints eve
 make test    # what CI runs: build, pytest, the logic bench, signoff run, the pending list
 ```
 
+Both work from a clean clone: each target first builds what it simulates (the leaf cells'
+netlists, the stimulus and the drawn column). `make typ` simulates the whole macro as
+transistors over 107 clock cycles, which takes about @TYP_MIN@ minutes of one core with nothing
+shown; it then prints the calibration's outcome and every word read beside the word expected.
+`make test` takes about @TEST_MIN@ minutes on 8 cores (@TEST_CORE@ core-minutes of user time).
+
 Other targets: `make column` (the drawn read column: Magic draws build/layout/column.gds, then
 the latch-up and wide-metal figures; `signoff run signoff/column.toml` judges it), `make
 rbl_coupling` (two drawn columns side by side, extracted), `make crossings` (each block's

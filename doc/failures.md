@@ -423,3 +423,66 @@ wait for the column's next draw together with entry 33.
    bits in doc/ci_time.md). The latch rerun: build/raw/mats_loose_latch.sp (the loose deck
    with `wrdata latch.txt` of LE, LEB and bits 0 and 1's SAO and latch nodes) through
    victrip_loose_latch.toml. Nothing in the circuit changes; reltol 2e-3 stays refused.
+
+## Sense amplifier, second design: the candidates
+
+Entries 47-49 are the three candidates weighed side by side for the amplifier's second
+design, each on the same benches: the amplifier in a copy of the column with the drawn
+column's wiring as capacitors (RBL 31.6, PRE 11.7, PREB 5.2 fF) and the sixteen schematic
+cells, copies of `trim` and `sa_startup` measured by meas/trim.py and meas/sa_startup.py
+unchanged, PRE from ctrl's phase generator with sixteen amplifiers on PRE and PREB. Runs are
+named as `signoff sim ... --out build/signoff/NAME` made them, each in the worktree of its
+candidate's branch (amp-a, amp-b, amp-c); they are not committed.
+
+47. **Candidate A, constant-current sinks: equal steps at a current the read cannot pay.**
+   Design (branch amp-a, commit f69ce51, version A2d): seven 1/2 um NMOS sinks on a shared
+   bias line VBN, enabled in legs 1:2:4 by global lines EN_k = PRE and not TRIM_k from kit
+   gates, switched on their VSS side; a PMOS source MPU (6/1 um on a shared VBP, switched by
+   PREB) puts code 7 at the top, so code k removes 7 - k units; sinks and source on X, MN1
+   2/0.5, SAEN foot 0.35/0.7; a bias cell once a macro. Figures (runs amp-a-A2d-trim-* and
+   amp-a-A2d-startup-*): steps at tt 59.5, 44.8, 47.1, 39.7, 46.9, 41.3, 49.7 mV, span 329.0
+   mV (ss 242.4, ff 403.4, sf 292.9, fs 258.3), m0 -17.5 (tt) to +15.1 mV (ss); injection 9.6
+   to 67.9 mV at tt (the transfer gate's charge and X's fall through MN1); residual 1.0 (tt),
+   18.9 (ss), 2.0 (ff), 4.5 (sf), 6.4 mV (fs); PRE current at code 3 27.8 uA at tt (17.1 to
+   38.3 over the corners); resolve at code 3 1.15 ns at tt, 1.98 at ss. Cause of the
+   current: every code pays for seven units, and a unit must be about C_RBL x step / tau, 4.7
+   uA, for the loop to settle; the amplifiers alone would draw about 2.7 pJ a read. The bias
+   cell draws 71.5 uA at tt (46 at ss) and must run in standby, since its lines (about 1.6 pF
+   of gates) cannot settle between CE and the first access: the standby row (500 nA) is lost.
+   A1 (unit 2.4 uA, foot 0.15 um): steps 37-46 mV and span 286 mV at tt at 16.9 uA, but
+   residual 46.2 mV at tt and 91.6 at ss. Mismatch (A2b, 20 samples at tt, run
+   amp-a-A2b-trim-tt-mc20): trip point sigma 3.7 mV, level minus trip sigma 8.3-11.6 mV.
+   Not taken: read energy and standby.
+48. **Candidate B, the level set by the legs' channel charge: compressed steps and a slow
+   start from 0 V.** Design (branch amp-b, commit b0b18e4, version v6): no leg current
+   flows in PRE; the transfer gate self-biases RBL at the trip point, and at PRE's fall each
+   selected leg's gate line rises from 0 to VDD and draws its channel charge out of RBL, so
+   the step is a voltage times the leg's gate area over C_RBL. Figures (runs
+   amp-b-trim-tt-v6, amp-b-v6-ss, amp-b-v6b-ff, -sf, -fs): steps at tt 61.4, 51.6, 43.6,
+   36.6, 32.3, 28.2, 24.6 mV, span 278.4 mV (ss 165.7, ff 385.0), m0 -16.5 to -38.1 mV, PRE
+   current at code 3 4.28 uA at tt (7.58 at ff), resolve 1.29-2.01 ns at tt and 1.75-2.83 at
+   ss; residual at code 7 32.9 (tt), 208.1 (ss), 2.3 (ff), 105.7 (sf), 92.2 mV (fs). Cause:
+   each leg whose channel forms adds about 10 fF to RBL and leaves less overdrive for the
+   next, so the last step is 2.4-2.6 times the first whatever the unit; and after a read of
+   0 the falling leg lines kick RBL to -0.2 to -0.4 V at PRE's rise (42 fC at code 7), which
+   the pull-up cannot return in the shortest PRE. Mismatch (run amp-b-v6-mc20-tt): level
+   minus its own trip point sigma 1.3-3.7 mV. Not taken: start-up and resolve.
+49. **Candidate C, followers on a switched supply with a start-up sink: taken, steps still
+   compressed.** Design (branch amp-c, commit 47d3eed, version v7): the legs are followers
+   on the static code with their drains on one node D, switched to VDD by a PREB-gated
+   header, so RBL sees no PRE-gated leg channel; the transfer gate keeps only its short
+   0.3/0.13 NMOS half and a 1.3 um PMOS balance half; MN1 1/0.5 (0.5 um2 on RBL, from 2); a
+   1/0.13 sink takes RBL from either rail to about 0 V in a 0.35-0.46 ns pulse at PRE's
+   start. Figures (runs amp-c-v7-trim-*, amp-c-v7-startup-tt and -ss, amp-c-v6-startup-ff,
+   -sf, -fs): steps at tt 95.5, 47.0, 31.9, 24.1, 19.3, 15.9, 13.5 mV, span 247.2 mV; m0
+   -13.9 (tt), -110.5 (ss), +5.7 (ff), -46.4 (sf), -44.2 mV (fs); injection under 15 mV at
+   every code and corner (25-126 mV before); residual 0.13 (tt), 1.83 (ss), 0.04 (ff), 0.24
+   (sf), 1.20 mV (fs); PRE current at code 3 6.17 uA at tt; resolve at ss 1.10 ns at code 2;
+   C_RBL 43.8 fF at code 0 to 81.9 at code 7 (each unit that is on adds about 4.7 fF).
+   Cause of the compression: a follower's current falls by 4.3-4.7 times from RBL = 0.38 to
+   0.66 V at tt (17-98 times at ss) whatever its length (unit bench, runs amp-c-leg-tt and
+   -ss), while equal steps need at most 1.55. The sink meets the residual by taking both
+   start states to the same point; the line still rises 15.8 mV/ns at tt (45.8 at ss) at
+   code 1 at the end of the shortest PRE, so the level depends on PRE's width by that
+   slope. Taken as the second design, with the sink moved onto PRE and PREB (no new port)
+   and the sizes tuned for the margin rows (entry 50).
