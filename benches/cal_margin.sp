@@ -40,12 +40,13 @@ XCOL VDD VDD RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + SAO PRE PREB SAEN T0 T1 T2 VDD VDD 0 column
 CSAO SAO 0 2f                                      $ an output latch's input
 * the other 15 columns' amplifiers on PRE and PREB, so that the data column sees the
-* macro's PRE edge: the injection at PRE's fall depends on it
-CPRE PRE 0 180f
-CPREB PREB 0 10f
+* macro's edges: about 8 fF of PRE a column (3.3 fF drawn wiring, 0.47 um2 of gates) and 11
+* fF of PREB (5.5 fF wiring, 0.55 um2)
+CPRE PRE 0 120f
+CPREB PREB 0 165f
 
-* ---- trip ramp: 65 nA, about 1 mV/ns into the drawn column's 63 fF, from tramp (half a
-* period after the read edge, where the macro's output latch closes)
+* ---- trip ramp: 65 nA, about 1.1-1.3 mV/ns into the drawn column's 52-62 fF at codes
+* 2-4, from tramp (half a period after the read edge, where the macro's output latch closes)
 ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
 * the run stops once SAO has fallen through 40 % of VDD on the ramp
 .csparam tramp={tramp}

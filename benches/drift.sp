@@ -42,8 +42,8 @@ XCOL VDD VDD RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + SAO PRE PREB SAEN T0 T1 T2 VDD VDD 0 column
 CSAO SAO 0 2f                                      $ an output latch's input
-CPRE PRE 0 180f                                    $ the other 15 columns' amplifiers
-CPREB PREB 0 10f
+CPRE PRE 0 120f                                    $ the other 15 columns' amplifiers, as cal_margin
+CPREB PREB 0 165f
 
 * ---- trip ramp: 65 nA from tramp, half a period after the second read's edge
 ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)

@@ -181,3 +181,69 @@ less than its margin.
      - high
      - open: set-up and hold of A, CE, WE and D characterised on the second amplifier and held as project rows, in the issue that follows
      - open
+
+4. Review of the second amplifier
+---------------------------------
+
+One round on the second amplifier's plan (the schematic's device table with a reason for
+each size, the datasheet's amplifier section and ctrl's delayed PREB fall), by a reviewer who
+had no part in its design and read only the specification and that plan. The reviewer ran
+twelve short benches of the amplifier alone (sixteen schematic cells and 31.6 fF of RBL
+wiring, PRE and PREB through kit buffers, 4.1 and 4.6 ns precharges) and worked the rest by
+hand; no mismatch samples, no extracted column, no sf or fs transients, no read energy.
+The figures under "Shown by" are from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Shown by
+   * - A1
+     - Calibrated margin over 150 mV at ff 1.32 V 70 C: the replica fails at code 0 and passes at code 1, so calibration lands on code 2, 148-150 mV above the trip point at PRE's fall (first steps 104-116 and 60 mV)
+     - high
+     - code 0 lowered by the sink and the delayed header (m0 -59 to -163 mV over the corners) and the replica's offset from an added device, so ff lands on code 2 at about 116 mV
+     - @A1_SHOWN@
+   * - A2
+     - The sink's window too short at ss 1.08 V 0 C: from a line floated to 1.05 V RBL reached only 177-224 mV before PREB fell; residual 38.6 mV at code 1
+     - high
+     - window 0.80 ns at ss (two 0.15/0.45 um inverters), the RBL pair 2 and 2.5 um (in halves), and a pair on D
+     - @A2_SHOWN@
+   * - A3
+     - Trim rows at tt: span 247 mV, steps 99 ... 13 mV; the sink makes code 0's level unsettled and the first step larger
+     - high
+     - none within this topology: a follower's current falls 4.3-4.7 times from 0.38 to 0.66 V at tt, where equal steps need 1.55 (doc/failures.md, 47-50); the span row is met at tt by a lower code 0, the step rows stay pending
+     - @A3_SHOWN@
+   * - A4
+     - PRE current at the calibrated code 5.3-5.6 uA over the last ns of PRE at tt, 9.4-9.5 uA over the whole precharge with the recharge after the sink
+     - medium
+     - none in the amplifier: in the read energy's all-zero reads every RBL starts the precharge at 0 V anyway, so the sink costs nothing there; the read-energy row takes the whole cycle
+     - @A4_SHOWN@
+   * - A5
+     - Resolve at ss 1.02-1.61 ns at codes 2-7, against the 0.7 ns budget: X rises through MP1 alone
+     - medium
+     - not fixed: a lower output threshold raises the risk of SAO falling during the precharge; the latch enable now follows the resolve time instead
+     - @A5_SHOWN@
+   * - A6
+     - The replica offset not alike at every corner: a 1.2 um offset PMOS inverts at tt and ff (-27 to -32 mV) and not at ss (-14 mV)
+     - medium
+     - 0.8 um: -14.4 to -17.1 mV over the five corners at code 3 (branch amp-t, runs amp-t-v12-trim-*); no MIM capacitor, whose plates would need the macro's top metals over the replica
+     - @A6_SHOWN@
+   * - A7
+     - The plan said nothing but the transfer gate injects at PRE's fall; the sink's RBL-side device, on PRE, injects 4.7-14 mV
+     - low
+     - the datasheet's amplifier section counts it; the replica has the same device, so calibration removes it
+     - ``trim`` inject{k}_mv at every corner: @A7_SHOWN@
+   * - A8
+     - D pumped above VDD in the sink window when RBL starts high (1.62 V at ss to 1.87 V at ff at code 7)
+     - low
+     - D's own sink pair takes D to VSS in the same window
+     - @A8_SHOWN@
+   * - A9
+     - The sink gates add about 42 fF each to PRE and PREB
+     - medium
+     - counted: cal_margin and drift load PRE with 120 fF and PREB with 165 fF for the other 15 columns; the macro carries its own
+     - ``read_energy`` at tt: @A9_SHOWN@

@@ -178,22 +178,59 @@ save array16
 # ------------------------------------------------------------------------------------------
 # Sense amplifier, drawn downward from the array's lower tie row (y = 0)
 # ------------------------------------------------------------------------------------------
-# The kit's own devices (magic::gencell), each turned so that its gate runs along the
-# column: drain contact on top, source below, gate contact to the right. Metal1 stays
-# inside a device and its stubs, Metal2 runs across to the tracks, Metal3 runs down.
+# Every device comes from this table, in drawing order. A MOS's two diffusion ends are
+# alike, so each row names them as drawn: a leg's left and right contact, a stage's top and
+# bottom contact. "leg N" is row N of the leg stack (one unit a row, gate across the column,
+# a dummy row above and below); "stage" devices follow below it, one a row, gate along the
+# column. A net with no track joins two neighbouring stages in Metal1 (NS, NKA, NKB, ND, NS6, F); a
+# change of type draws tie rows between them. RBL's devices come first and the rest below
+# them, so that RBL ends at MP1's gate.
+#      name  type W     L     end-a  gate   end-b  place
+set sa_devices {
+    ML20  n  0.15  2.5   RBL    TRIM2  D      {leg 1}
+    ML10  n  0.15  2.5   RBL    TRIM1  D      {leg 2}
+    ML21  n  0.15  2.5   RBL    TRIM2  D      {leg 3}
+    ML00  n  0.15  2.5   RBL    TRIM0  D      {leg 4}
+    ML22  n  0.15  2.5   RBL    TRIM2  D      {leg 5}
+    ML11  n  0.15  2.5   RBL    TRIM1  D      {leg 6}
+    ML23  n  0.15  2.5   RBL    TRIM2  D      {leg 7}
+    MPH   p  0.15  0.13  D      PREB   VDD    stage
+    MDS1  n  1.0   0.13  D      PRE    ND     stage
+    MDS2  n  1.0   0.13  ND     PREB   VSS    stage
+    MN2   n  0.15  0.7   VSS    SAEN   NS     stage
+    MN1   n  1.0   0.5   NS     RBL    X      stage
+    MN3B  n  0.3   0.13  X      PRE    RBL    stage
+    MNS1A n  1.0   0.13  RBL    PRE    NKA    stage
+    MNS2A n  1.25  0.13  NKA    PREB   VSS    stage
+    MNS2B n  1.25  0.13  VSS    PREB   NKB    stage
+    MNS1B n  1.0   0.13  NKB    PRE    RBL    stage
+    MP3   p  0.3   0.13  RBL    PREB   X      stage
+    MP1   p  0.15  0.7   X      RBL    VDD    stage
+    MP6   p  0.15  0.13  SAO    X      VDD    stage
+    MP5   p  0.3   0.13  VDD    PRE    F      stage
+    MP4   p  0.3   0.13  F      SAO    X      stage
+    MN7   n  0.3   0.13  VSS    PREB   NS6    stage
+    MN6   n  0.3   0.13  NS6    X      SAO    stage
+}
 
-# Metal3 tracks (centres); the legs and the stages below share three of them. RBL runs
-# between the two supplies: PREB beside it would kick RBL up as PRE falls.
-set t_trim0 0.25    ;# legs: TRIM0
-set t_x     0.25    ;# below the legs: X
-set t_trim2 0.825
-set t_sao   0.825
-set t_vss   1.35
-set t_rbl   1.905
-set t_vdd   2.46    ;# VDDSA
-set t_trim1 2.94
-set t_preb  2.94
-set t_pre   3.42
+# Metal3 tracks (centres). RBL runs between VSS and VDD (whose track starts at the N-well),
+# the clock lines two tracks away; the trim lines stop at the foot of the leg stack and X,
+# SAO and PREB take their places below. Each track runs from its highest to its lowest via.
+array set track {
+    TRIM0 0.25   X    0.25
+    TRIM2 0.825  SAO  0.825
+    VSS   1.35
+    RBL   1.905
+    VDD   2.46
+    TRIM1 2.94   PREB 2.94
+    PRE   3.42
+}
+set t_vss $track(VSS)
+set t_vdd $track(VDD)
+set t_rbl $track(RBL)
+set strap_net D        ;# the legs' common end: a Metal1 strap at the right edge down to MPH
+set strap_x   3.33     ;# its centre below the leg stack, clear of the tie rows' Metal1
+set pin_nets  {SAEN}   ;# gates pinned on their own Metal2 stub
 
 # a kit device with its lower left corner at x y, turned a quarter clockwise
 proc dev {name type w l x y} {
@@ -205,6 +242,17 @@ proc dev {name type w l x y} {
     select cell $name
     move to [snap $x]um [snap $y]um
     select clear
+}
+# a kit device as drawn (gate across the column, contacts left and right); returns its size
+proc dev_flat {name type w l x y} {
+    box 0 60um 0 60um
+    magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l $l nf 1 m 1 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 # height of a turned device: contact ends 0.34 (0.37 where the diffusion widens round a
 # contact of a 0.15 device), and the PMOS's N-well 0.31 beyond
@@ -223,6 +271,12 @@ proc v1 {x y} {
     rect m1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
     via1 $x $y
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+}
+# via1 on a Metal1 strap, its pad along the strap (0.22 x 0.30)
+proc v1s {x y} {
+    rect m1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+    via1 $x $y
+    rect m2 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
 }
 # via2 onto a Metal3 track
 proc v2 {x y} {
@@ -258,13 +312,21 @@ proc arm {name {dx 0.45} {dy 0}} {
     v1 [expr {$x + $dx}] $y
     return [list [expr {$x + $dx}] $y]
 }
-# a terminal to its net's Metal3 track
-proc to_track {p xt} {
-    global lowest
+# a via's Metal2 to its net: across to the net's Metal3 track, or down onto the strap
+proc to_net {p net} {
+    global track strap_net strap_x strap_y hi lo
     lassign $p x y
+    if {$net eq $strap_net} {
+        h2 $y $x $strap_x
+        v1s $strap_x $y
+        set strap_y [expr {min($strap_y, $y)}]
+        return
+    }
+    set xt $track($net)
     h2 $y $x $xt
     v2 $xt $y
-    if {![info exists lowest($xt)] || $y < $lowest($xt)} { set lowest($xt) $y }
+    if {![info exists lo($net)] || $y < $lo($net)} { set lo($net) $y }
+    if {![info exists hi($net)] || $y > $hi($net)} { set hi($net) $y }
 }
 # drain of the lower device to the source of the upper one, in Metal1
 proc chain {upper lower} {
@@ -277,146 +339,153 @@ proc chain {upper lower} {
 
 load sense_amp -force
 
-# ---- trim legs: VDDSA | ML (TRIMk) | N | MS (PRE) | RBL, turned, two a row
-# Units 1:2:4 on a 4 x 2 grid about one centre; its eighth place (on VDDSA) and a row above
-# and below the grid (on VSS) are dummy followers with drain, gate and source tied.
-set leg_w      0.5
-set leg_l      1.2
-set sw_w       0.15
-set sw_l       0.5
-set leg_x      {0.105 1.50}
-set leg_pitch  4.30
-set y_dummy    -1.16    ;# top of the upper dummy row, clear of the junction vias
-set y_legs     -3.86
-set leg_grid   {{2 1} {0 2} {2 d} {1 2}}
-set trim_track [list $t_trim0 $t_trim1 $t_trim2]
-set unit_count {0 0 0}
-set dummies    0
-
-# a dummy follower with every terminal on one track; the gate's via sits on its strip at dy
-proc dummy {x ytop dy track} {
-    global leg_w leg_l dummies
-    set name MLD$dummies
-    incr dummies
-    dev $name n $leg_w $leg_l $x [expr {$ytop - [dev_h n $leg_w $leg_l]}]
-    set d [stub $name D]
-    set g [arm $name 0 $dy]
-    set s [stub $name S]
-    foreach p [list $d $g $s] { to_track $p $track }
-    return [lindex $s 1]
-}
-# a row of two dummies; returns the y of its lowest Metal2 line
-proc dummy_row {ytop} {
-    global leg_x
-    global t_vss
-    foreach x $leg_x { set y [dummy $x $ytop 0 $t_vss] }
-    return $y
-}
-
-dummy_row $y_dummy
-for {set r 0} {$r < 4} {incr r} {
-    set ytop [expr {$y_legs - $r * $leg_pitch}]
-    set vdd_x {}
-    for {set c 0} {$c < 2} {incr c} {
-        set x   [lindex $leg_x $c]
-        set bit [lindex $leg_grid $r $c]
-        if {$bit eq "d"} {
-            # in the grid on VDDSA: its drain shares the row's VDDSA line
-            dummy $x $ytop 0.25 $t_vdd
-            continue
-        }
-        set ml ML$bit[lindex $unit_count $bit]
-        set ms MS$bit[lindex $unit_count $bit]
-        lset unit_count $bit [expr {[lindex $unit_count $bit] + 1}]
-        dev $ml n $leg_w $leg_l $x [expr {$ytop - [dev_h n $leg_w $leg_l]}]
-        set yms [expr {$ytop - [dev_h n $leg_w $leg_l] - 0.30 - [dev_h n $sw_w $sw_l]}]
-        dev $ms n $sw_w $sw_l [expr {$x + 0.175}] $yms
-        chain $ml $ms
-        lappend vdd_x [lindex [stub $ml D] 0]
-        set g_dy [expr {$c == 0 ? -0.25 : 0.25}]
-        to_track [arm $ml 0.45 $g_dy] [lindex $trim_track $bit]
-        set pre [arm $ms 0]
-        set rbl [stub $ms S]
+# ---- the table, split
+set legs {}
+set stages {}
+foreach {name type w l na gn nb place} $sa_devices {
+    if {[lindex $place 0] eq "leg"} {
+        lappend legs [list [lindex $place 1] $name $type $w $l $na $gn $nb]
+    } else {
+        lappend stages [list $name $type $w $l $na $gn $nb]
     }
-    # one Metal2 line each for VDDSA, PRE and RBL across the row
-    set y_vdd [expr {$ytop + 0.15}]
-    set xs [lsort -real [concat $vdd_x $t_vdd]]
-    h2 $y_vdd [lindex $xs 0] [lindex $xs end]
-    v2 $t_vdd $y_vdd
-    set y_pre [lindex $pre 1]
-    h2 $y_pre [expr {[lindex $leg_x 0] + 0.735}] $t_pre
-    v2 $t_pre $y_pre
-    set y_rbl [lindex $rbl 1]
-    h2 $y_rbl [expr {[lindex $leg_x 0] + 0.43}] [expr {max([lindex $rbl 0], $t_rbl)}]
-    v2 $t_rbl $y_rbl
-    set row_vdd($r) $y_vdd
 }
-set y_legs_end [expr {[dummy_row [expr {$y_rbl - 0.60}]] - 0.45}]   ;# next Metal2 line
+set legs [lsort -integer -index 0 $legs]
+set n_legs [llength $legs]
+for {set r 1} {$r <= $n_legs} {incr r} {
+    if {[lindex $legs [expr {$r - 1}] 0] != $r} { error "leg rows must run 1..$n_legs without gaps" }
+}
+lassign [lrange [lindex $legs 0] 2 end] leg_type leg_w leg_l rbl_net - d_net
+foreach leg $legs {
+    lassign $leg - name type w l na gn nb
+    if {$na ne $rbl_net || $nb ne $d_net} { error "$name: every leg joins $rbl_net and $d_net" }
+    if {$type ne $leg_type || $w != $leg_w || $l != $leg_l} { error "$name: the leg units differ" }
+}
 
-# ---- base precharge, turned, right of the legs: RBL | MBS (PRE) | NB | MB (VDD) | VDDSA
-# MBS's RBL line passes between the upper dummies' lines; MB's source reaches down to the
-# last row's VDDSA line.
-set x_lane 2.80
-set y_lane -1.65
-dev MBS n 0.15 0.5 $x_lane [expr {$y_lane - [dev_h n 0.15 0.5]}]
-dev MB  n 0.15 12  $x_lane [expr {$y_lane - [dev_h n 0.15 0.5] - 0.30 - [dev_h n 0.15 12]}]
-chain MBS MB
-to_track [stub MBS D] $t_rbl
-to_track [arm MBS 0] $t_pre
-set y_pre_top [lindex [term MBS G] 1]
-lassign [term MB S] xs ys
-set p [stub MB S [expr {$ys - $row_vdd(3)}]]
-h2 [lindex $p 1] $t_vdd [lindex $p 0]
-lassign [term MB G] xg yg
-rect m1 [expr {$xg - 0.08}] [expr {$row_vdd(1) - 0.11}] [expr {$xg + 0.08}] [expr {$row_vdd(1) + 0.11}]
-v1 $xg $row_vdd(1)
-h2 $row_vdd(1) $t_vdd $xg
+# ---- leg stack: rows 1..n_legs are the units, rows 0 and n_legs + 1 dummies on VSS
+# The units' left ends join on a Metal1 strap (RBL), their right ends on another (D). RBL
+# comes down on the array's Metal2 track into the strap in the first row whose gate line
+# runs to the right, and leaves it on Metal3 in the last such row.
+set y_stack   -0.40    ;# top of the upper dummy row
+set row_gap   0.20     ;# poly to poly between rows
+set strap_y   0
+set dummies   0
+set rows      {}
+for {set r 0} {$r <= $n_legs + 1} {incr r} {
+    if {$r == 0 || $r == $n_legs + 1} {
+        set name MLD$dummies
+        incr dummies
+        lappend rows [list $name $leg_type $leg_w $leg_l VSS VSS VSS]
+    } else {
+        lappend rows [lrange [lindex $legs [expr {$r - 1}]] 1 end]
+    }
+}
+set ytop $y_stack
+set jogs {}
+foreach row $rows {
+    lassign $row name type w l na gn nb
+    # the unit's size decides the row's pitch and where it sits across the column
+    set size [dev_flat $name $type $w $l 0 60]
+    lassign $size len hgt
+    set x0 [expr {($cell_w - $len) / 2}]
+    select cell $name
+    move to [snap $x0]um [snap [expr {$ytop - $hgt}]]um
+    select clear
+    lassign [term $name D] xl yc
+    lassign [term $name S] xr -
+    lassign [term $name G] xg yg
+    set rbl_x   [expr {$xl - 0.05}]
+    set d_leg_x [expr {$xr + 0.05}]
+    if {$na eq "VSS"} {
+        # dummy: both contacts up to the gate contact's strip, one via down to VSS
+        rect m1 [expr {$xl - 0.13}] [expr {$yc - 0.08}] [expr {$xl + 0.13}] [expr {$yg + 0.08}]
+        rect m1 [expr {$xr - 0.13}] [expr {$yc - 0.08}] [expr {$xr + 0.13}] [expr {$yg + 0.08}]
+        rect m1 [expr {$xl - 0.13}] [expr {$yg - 0.08}] [expr {$xr + 0.13}] [expr {$yg + 0.08}]
+        v1 $t_vss $yg
+        to_net [list $t_vss $yg] VSS
+    } else {
+        # the gate's via near its track, its pad 0.22 clear of the contacts' Metal1
+        set xv [expr {max($xl + 0.50, min($xr - 0.50, $track($gn)))}]
+        v1 $xv $yg
+        to_net [list $xv $yg] $gn
+        lappend strap_rows $yc
+        if {$xv > $t_rbl + 0.51} { lappend jogs $yc }
+    }
+    set y_row_bottom [expr {$ytop - $hgt}]
+    set ytop [expr {$y_row_bottom - $row_gap}]
+}
+if {[llength $jogs] == 0} { error "no leg row leaves room for RBL's Metal2 jog" }
+set y_jog_top [lindex $jogs 0]
+set y_jog_low [lindex $jogs end]
+set y_unit_top [lindex $strap_rows 0]
+set y_unit_low [lindex $strap_rows end]
+rect m1 [expr {$rbl_x - 0.08}] $y_unit_low [expr {$rbl_x + 0.08}] $y_unit_top
+rect m1 [expr {$d_leg_x - 0.08}] $y_unit_low [expr {$d_leg_x + 0.08}] $y_unit_top
+foreach yj [lsort -unique [list $y_jog_top $y_jog_low]] {
+    v1s $rbl_x $yj
+    h2 $yj $rbl_x $t_rbl
+}
+v2 $t_rbl $y_jog_low
+set lo(RBL) $y_jog_low
+set hi(RBL) $y_jog_low
+# D passes the lower dummy on Metal2 and goes on down as a Metal1 strap at strap_x
+set y_strap_top [expr {$y_row_bottom - 0.20}]
+v1s $d_leg_x $y_unit_low
+rect m2 [expr {$d_leg_x - 0.11}] $y_strap_top [expr {$d_leg_x + 0.11}] $y_unit_low
+if {$d_leg_x != $strap_x} {
+    rect m2 [expr {min($d_leg_x, $strap_x) - 0.11}] [expr {$y_strap_top - 0.15}] \
+        [expr {max($d_leg_x, $strap_x) + 0.11}] [expr {$y_strap_top + 0.15}]
+}
+v1s $strap_x $y_strap_top
+set strap_y $y_strap_top
+set y_legs_end [expr {$y_row_bottom - 0.70}]    ;# the first stage's upper Metal2 line
+set y_trim_end [expr {$y_legs_end + 0.75}]
 
 # ---- stages below the legs, one device a row
-# name type W L net-of-drain net-of-gate net-of-source; "-" joins the next device. Drain
-# and source are the top and bottom contacts; the order lets a device's source share its
-# Metal2 line with the next one's drain wherever the nets allow.
-set stages {
-    MN3B n 0.3  0.13 X     PRE  RBL
-    MN3  n 0.6  0.4  RBL   PRE  X
-    MN1  n 2.0  1.0  X     RBL  -
-    MN2  n 0.15 0.7  -     SAEN VSS
-    MN7  n 0.15 0.13 VSS   PREB -
-    MN6  n 0.15 0.13 -     X    SAO
-    tap  p 0    0    -     -    -
-    MP3  p 0.15 0.13 RBL   PREB X
-    MP1  p 0.15 0.7  X     RBL  VDDSA
-    MP6  p 0.3  0.13 VDDSA X    SAO
-    MP4  p 0.15 0.5  X     SAO  -
-    MP5  p 0.15 0.13 -     PRE  VDDSA
-}
-array set track [list X $t_x PRE $t_pre RBL $t_rbl VSS $t_vss SAO $t_sao PREB $t_preb VDDSA $t_vdd]
-set x_con 1.29                        ;# every stage's contacts on one line, MN1's clear of the edge
-set y [expr {$y_legs_end - 0.30}]     ;# next drain contact
+# Each device's top contact sits 0.30 under a Metal2 line: its own, or the line of the
+# device above where the nets agree; a net with no track is a Metal1 chain to the next.
+set x_con 1.29                        ;# every stage's contacts on one line
+set y [expr {$y_legs_end - 0.30}]     ;# next top contact
 set prev ""
-set shared ""                         ;# net of the last source line
-foreach {name type w l dn gn sn} $stages {
-    if {$name eq "tap"} {
-        # substrate tie on VSS, then the N-well of the PMOS stages with its tie on VDDSA
-        set yt [expr {$y - 0.2}]
-        rect psd 0.24 [expr {$yt - 0.15}] 3.38 [expr {$yt + 0.15}]
-        for {set x 0.45} {$x < 3.2} {set x [expr {$x + 0.34}]} { cut psc $x $yt }
-        rect m1 0.10 [expr {$yt - 0.13}] 3.52 [expr {$yt + 0.13}]
-        via1 $t_vss $yt; v2 $t_vss $yt; h2 $yt $t_vss $t_vss
-        set yn [expr {$yt - 1.2}]
-        set nw_top [expr {$yn + 0.5}]
-        rect nsd 0.24 [expr {$yn - 0.15}] 3.38 [expr {$yn + 0.15}]
-        for {set x 0.45} {$x < 3.2} {set x [expr {$x + 0.34}]} { cut nsc $x $yn }
-        rect m1 0.10 [expr {$yn - 0.13}] 3.52 [expr {$yn + 0.13}]
-        via1 $t_vdd $yn; v2 $t_vdd $yn; h2 $yn $t_vdd [expr {$t_vdd + 0.36}]
-        set y [expr {$yn - 1.0}]
-        set prev ""
+set shared ""                         ;# net of the last bottom line
+set last_type n
+set wells {}
+# a tie row across the column on its net's track; its Metal1 stops short of the D strap
+proc tie_row {implant contact y net} {
+    global track
+    rect $implant 0.24 [expr {$y - 0.15}] 3.38 [expr {$y + 0.15}]
+    for {set x 0.45} {$x < 2.9} {set x [expr {$x + 0.34}]} { cut $contact $x $y }
+    rect m1 0.10 [expr {$y - 0.13}] 2.98 [expr {$y + 0.13}]
+    via1 $track($net) $y
+    h2 $y $track($net) [expr {$track($net) + 0.36}]
+    to_net [list $track($net) $y] $net
+}
+set n_st [llength $stages]
+for {set i 0} {$i < $n_st} {incr i} {
+    lassign [lindex $stages $i] name type w l dn gn sn
+    if {$type ne $last_type} {
+        if {$prev ne ""} { error "$prev: a Metal1 chain cannot cross a well edge" }
+        if {$type eq "p"} {
+            # substrate tie, then the N-well with its own tie
+            set yt [expr {$y - 0.2}]
+            tie_row psd psc $yt VSS
+            set yn [expr {$yt - 1.2}]
+            tie_row nsd nsc $yn VDD
+            set nw_top [expr {$yn + 0.5}]
+            set y [expr {$yn - 1.0}]
+        } else {
+            # the N-well ends under the last PMOS, then a substrate tie
+            set nw_bottom [expr {$y + 0.30}]
+            lappend wells [list $nw_bottom $nw_top]
+            set yt [expr {$nw_bottom - 0.70}]
+            tie_row psd psc $yt VSS
+            set y [expr {$yt - 0.80}]
+        }
         set shared ""
-        continue
+        set last_type $type
     }
     if {$prev eq "" && $dn eq $shared} { set y [expr {$y + 0.50}] }
     set h [dev_h $type $w $l]
-    # place by the drain contact: it sits 0.15 (NMOS) or 0.46 (PMOS, well included) under the top
+    # place by the top contact: it sits 0.15 (NMOS) or 0.46 (PMOS, well included) under the top
     set inset [expr {$type eq "n" ? 0.15 : 0.46}]
     set y0 [expr {$y + $inset - $h}]
     dev $name $type $w $l 0 $y0
@@ -424,49 +493,60 @@ foreach {name type w l dn gn sn} $stages {
     select cell $name
     move to [snap [expr {$x_con - $xd}]]um [snap $y0]um
     select clear
-    if {$prev ne ""} { chain $prev $name }
-    if {$dn ne "-"} { to_track [stub $name D] $track($dn) }
-    if {$gn eq "SAEN"} {
-        set saen [arm $name 0.45]
-        h2 [lindex $saen 1] [lindex $saen 0] [expr {[lindex $saen 0] + 0.36}]
+    if {$prev ne ""} {
+        chain $prev $name
     } else {
-        to_track [arm $name 0.45] $track($gn)
+        to_net [stub $name D] $dn
+    }
+    if {$gn in $pin_nets} {
+        set p [arm $name 0.45]
+        h2 [lindex $p 1] [lindex $p 0] [expr {[lindex $p 0] + 0.36}]
+        set pin_at($gn) $p
+    } else {
+        to_net [arm $name 0.45] $gn
     }
     lassign [term $name S] xs ys
-    if {$sn ne "-"} {
-        to_track [stub $name S] $track($sn)
-        set y [expr {$ys - 1.10}]
-        set prev ""
-        set shared $sn
-    } else {
+    set next [lindex $stages [expr {$i + 1}]]
+    if {![info exists track($sn)] && $sn ne $strap_net} {
+        # a local net: the next device's top contact, in Metal1
+        if {[lindex $next 4] ne $sn || [lindex $next 1] ne $type} { error "$name: $sn has no track and no neighbour" }
         set y [expr {$ys - 0.45 - 0.30}]
         set prev $name
         set shared ""
+    } else {
+        to_net [stub $name S] $sn
+        set y [expr {$ys - 1.10}]
+        set prev ""
+        set shared $sn
     }
 }
 set sa_bottom [expr {$y + 0.3}]
-rect nwell 0 $sa_bottom $cell_w $nw_top
+if {$last_type eq "p"} { lappend wells [list $sa_bottom $nw_top] }
+foreach w $wells { rect nwell 0 [lindex $w 0] $cell_w [lindex $w 1] }
+# the D strap from the leg stack down to its last device
+rect m1 [expr {$strap_x - 0.08}] $strap_y [expr {$strap_x + 0.08}] $y_strap_top
 
-# ---- Metal3 tracks
-t3 $t_vdd   $row_vdd(0) $sa_bottom
-t3 $t_vss   -0.35 $sa_bottom
-# RBL, PRE and PREB stop at their last device, the others run on to the ports
-t3 $t_rbl   -0.50 $lowest($t_rbl)
-t3 $t_pre   $y_pre_top $lowest($t_pre)
-set y_trim_end [expr {$y_legs_end + 0.75}]
-t3 $t_trim0 $row_vdd(0) $y_trim_end
-t3 $t_trim1 $row_vdd(0) $y_trim_end
-t3 $t_trim2 $row_vdd(0) $y_trim_end
-t3 $t_x     $y_legs_end $sa_bottom
-t3 $t_sao   $y_legs_end $sa_bottom
-t3 $t_preb  $y_legs_end $lowest($t_preb)
+# ---- Metal3 tracks, from their highest to their lowest via; the ports run on to the edge
+set lo(VSS) $sa_bottom
+set lo(VDD) $sa_bottom
+set lo(SAO) $sa_bottom
+foreach n {TRIM0 TRIM1 TRIM2} { set lo($n) $y_trim_end }
+foreach n [array names lo] {
+    t3 $track($n) $hi($n) $lo($n)
+}
+# two nets on one track must not meet
+foreach a [array names lo] {
+    foreach b [array names lo] {
+        if {$a ne $b && $track($a) == $track($b) && $lo($a) <= $hi($b) + 0.51 && $hi($a) >= $lo($b) - 0.51} {
+            error "tracks $a and $b overlap at x = $track($a)"
+        }
+    }
+}
 
-# RBL and VSS up to the array's Metal2 tracks
-rect m2 [expr {$x_rbl - 0.11}] -0.65 [expr {$x_rbl + 0.11}] 0
-via2 $x_rbl -0.50
-rect m2 [expr {$x_vssa - 0.11}] -0.50 [expr {$x_vssa + 0.11}] 0
-via2 $x_vssa -0.35
-rect m3 [expr {$x_vssa - 0.11}] -0.50 [expr {$x_vssa + 0.11}] -0.20
+# RBL on the array's Metal2 track down into the strap; the array's VSS track down to the
+# upper dummy's via
+rect m2 [expr {$x_rbl - 0.11}] [expr {$y_jog_top - 0.11}] [expr {$x_rbl + 0.11}] 0
+rect m2 [expr {$x_vssa - 0.11}] $hi(VSS) [expr {$x_vssa + 0.11}] 0
 save sense_amp
 # ------------------------------------------------------------------------------------------
 # Column: array over the sense amplifier, ports labelled on metal
@@ -495,17 +575,20 @@ pin VSS m2 [expr {$x_vssa - $trk_w / 2}] [expr {$yt - 0.5}] [expr {$x_vssa + $tr
 
 # sense amplifier under the array
 place sense_amp 0 0
-foreach {name x} [list VDDSA $t_vdd VSS $t_vss SAO $t_sao] {
+foreach {name net} {VDDSA VDD VSS VSS SAO SAO} {
+    set x $track($net)
     pin $name m3 [expr {$x - 0.11}] [expr {$sa_bottom - 0.15}] [expr {$x + 0.11}] [expr {$sa_bottom + 0.35}]
 }
-foreach {name x} [list PRE $t_pre PREB $t_preb] {
-    pin $name m3 [expr {$x - 0.11}] [expr {$lowest($x) - 0.15}] [expr {$x + 0.11}] [expr {$lowest($x) + 0.35}]
+foreach name {PRE PREB} {
+    set x $track($name)
+    pin $name m3 [expr {$x - 0.11}] [expr {$lo($name) - 0.15}] [expr {$x + 0.11}] [expr {$lo($name) + 0.35}]
 }
-foreach {name x} [list TRIM0 $t_trim0 TRIM1 $t_trim1 TRIM2 $t_trim2] {
+foreach name {TRIM0 TRIM1 TRIM2} {
+    set x $track($name)
     set yb [expr {$y_trim_end - 0.15}]
     pin $name m3 [expr {$x - 0.11}] $yb [expr {$x + 0.11}] [expr {$yb + 0.5}]
 }
-lassign $saen xs ys
+lassign $pin_at(SAEN) xs ys
 pin SAEN m2 [expr {$xs - 0.15}] [expr {$ys - 0.11}] [expr {$xs + 0.51}] [expr {$ys + 0.11}]
 # the read bit line, named for probes and for the coupling extraction
 rect m2 [expr {$x_rbl - 0.11}] -0.3 [expr {$x_rbl + 0.11}] 0

@@ -82,13 +82,28 @@ XMEWN  ENW    enwb   VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
 XMWI1  wrb_n  wrb    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u    $ wr for the ENW gate
 XMWI2  wrb_n  wrb    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
 
-* ---- precharge: PX and the PRE pull-down are the first cut's, so PRE's fall is unchanged
+* ---- precharge: PX is the first cut's; the PRE pull-down is halved with the second amplifier's lighter PRE
 XPX    px     pn     ce_l   VDD  VSS  sg13g2_nand2_2         $ PX = 0 while precharging
 XMPRP  PRE    px     VDD    VDD  sg13_lv_pmos  w=4u     l=0.2u    ng=4   $ rise: 16 amplifiers in about 0.2 ns at ss
-XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=5.92u  l=0.13u   ng=8   $ the kit inv_8's pull-down
-XMPB1  preb1  px     VDD    VDD  sg13_lv_pmos  w=1u     l=0.2u
-XMPB2  preb1  px     VSS    VSS  sg13_lv_nmos  w=2.22u  l=0.13u   ng=3   $ the kit buf_8's first pull-down
-XMPB3  PREB   preb1  VDD    VDD  sg13_lv_pmos  w=8.96u  l=0.13u   ng=8   $ PREB's rise as the kit buf_8's
+XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=2.22u  l=0.13u   ng=3   $ 3/8 of the kit inv_8's pull-down: PRE carries half the load it did, and RWL must follow within 150 ps
+* PREB = (px and not PRE) or pxd. Its fall trails PRE's rise by the two long inverters
+* (0.56 ns at tt, 0.80 at ss, 0.45 at ff): while PRE and PREB are both high the amplifiers'
+* start-up sinks pull RBL and D to VSS. Its rise waits for PRE's own fall (prel, a
+* low-threshold inverter on the PRE line), so the sinks never conduct at the end of a
+* precharge, whatever the two lines' loads.
+XMXD1P pxdb   px     VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u   $ delay: long like the late chain
+XMXD1N pxdb   px     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
+XMXD2P pxd    pxdb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u
+XMXD2N pxd    pxdb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
+XMPLP  prel   PRE    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u   $ PRE low: threshold under half VDD
+XMPLN  prel   PRE    VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
+XMPB1D npb    pxd    VDD    VDD  sg13_lv_pmos  w=2u     l=0.2u    $ AOI: pxd's PMOS at VDD
+XMPB1  preb1  px     npb    VDD  sg13_lv_pmos  w=1u     l=0.2u
+XMPB1L preb1  prel   npb    VDD  sg13_lv_pmos  w=1u     l=0.2u
+XMPB2  preb1  px     npb2   VSS  sg13_lv_nmos  w=2.22u  l=0.13u   ng=3   $ the kit buf_8's first pull-down
+XMPB2L npb2   prel   VSS    VSS  sg13_lv_nmos  w=2.22u  l=0.13u   ng=3
+XMPB2D preb1  pxd    VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u   $ holds preb1 low through the delay
+XMPB3  PREB   preb1  VDD    VDD  sg13_lv_pmos  w=11.2u  l=0.13u   ng=10  $ PREB's rise as fast as before with the sinks on it
 XMPB4  PREB   preb1  VSS    VSS  sg13_lv_nmos  w=1.5u   l=0.13u   ng=2   $ off at rest: fall starts a precharge
 
 * ---- sense enable: high through the access cycle, low when idle
@@ -99,20 +114,19 @@ XMSE4  SAEN   saenb  VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 
 * ---- output latch enable: opens once the amplifier has resolved, closes at CLK fall
 * LE = not enrb and not late: enrb falls at CLK rise of a read, late follows it through four
-* long-channel inverters (0.15/1.2 um both devices: a few fF a node, so 31 fJ a read at tt
-* against 261 fJ for six kit delay gates of the same delay) and two minimum ones that
-* square the edge. LE opens about 3.0 ns after CLK at ss 0 C, 3.6 at ss 70 C, 2.4 at tt and
-* 1.7-2.1 at ff: SAO resolves a read of 0 about 0.95 ns after CLK at tt on the schematic
-* column and near 1.55 ns at ff on the extracted one (column_read plus CLK to RWL), so Q
-* never shows SAO's precharged 1 on a read of 0. LE falls with enrb at CLK fall.
-XMT1P  t1     enrb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
-XMT1N  t1     enrb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
-XMT2P  t2     t1     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
-XMT2N  t2     t1     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
-XMT3P  t3     t2     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
-XMT3N  t3     t2     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
-XMT4P  t4     t3     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.2u
-XMT4N  t4     t3     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.2u
+* long-channel inverters (0.15/1.0 um both devices: a few fF a node, far less energy than kit
+* delay gates) and two minimum ones that square the edge. With the second amplifier SAO
+* resolves a read of 0 about 2.1 ns after CLK at ss 70 C, and LE opens about 0.6 ns after
+* it (1.2 um inverters opened it 1.7 ns after), so Q never shows SAO's precharged 1 on a read
+* of 0 and the access is shorter. LE falls with enrb at CLK fall.
+XMT1P  t1     enrb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.0u
+XMT1N  t1     enrb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.0u
+XMT2P  t2     t1     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.0u
+XMT2N  t2     t1     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.0u
+XMT3P  t3     t2     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.0u
+XMT3N  t3     t2     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.0u
+XMT4P  t4     t3     VDD    VDD  sg13_lv_pmos  w=0.15u  l=1.0u
+XMT4N  t4     t3     VSS    VSS  sg13_lv_nmos  w=0.15u  l=1.0u
 XMT5P  t5     t4     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
 XMT5N  t5     t4     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMT6P  late   t5     VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u
@@ -131,7 +145,14 @@ XMLBN  LEB    LE     VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
 XLPR   PRE_R  clkb   clkp   prer_l VDD VSS dlat
 XPXR   pxr    pn     prer_l VDD  VSS  sg13g2_nand2_2
 XPRER  PRER   pxr    VDD    VSS  sg13g2_inv_1              $ one amplifier: 1/16 of PRE's load
-XPREBR PREBR  pxr    VDD    VSS  sg13g2_buf_1
+XMRY1P pxrdb  pxr    VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u   $ PREBR = (pxr and not PRER) or pxrd, as PREB
+XMRY1N pxrdb  pxr    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
+XMRY2P pxrd   pxrdb  VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u
+XMRY2N pxrd   pxrdb  VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
+XMRLP  prelr  PRER   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u   $ PRER low, as prel
+XMRLN  prelr  PRER   VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
+XPBR1  prebr1 pxr    prelr  pxrd VDD  VSS  sg13g2_a21oi_1
+XPREBR PREBR  prebr1 VDD    VSS  sg13g2_inv_1
 XMRS1  nrs    prer_l VDD    VDD  sg13_lv_pmos  w=0.6u   l=0.13u   $ NOR: series PMOS
 XMRS2  rsb    EVAL_R nrs    VDD  sg13_lv_pmos  w=0.6u   l=0.13u
 XMRS3  rsb    prer_l VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u

@@ -27,5 +27,5 @@ XR15  VSS   VDD   VDD   VSS   RBL   VDD   VSS   bitcell8t
 
 * ---- amplifier and RBL wiring
 XSA RBL REPOUT PRER PREBR SAENR TRIM0 TRIM1 TRIM2 VDDSA VSS sense_amp_rep
-CRBL RBL VSS 31.6f                                 $ the drawn column's RBL wiring, extracted
+CRBL RBL VSS 23.4f                                 $ the drawn column's RBL wiring, extracted
 .ends replica_column

@@ -14,8 +14,8 @@ PORTS = [("RBL", "iopin"), ("SAO", "opin"), ("PRE", "ipin"), ("PREB", "ipin"), (
 
 TITLE = ("sense_amp: trip-point sensing amplifier for one read bit line (RBL); SAO = 1 when RBL "
          "stays above the trip point after PRE falls. PRE closes the transfer gate (self-bias at "
-         "the trip point); followers on the static code TRIM lift RBL from a header on PREB; a "
-         "sink on PRE and PREB takes RBL to 0 V while both are high at PRE's start. "
+         "the trip point); followers on the static code TRIM lift RBL from a header on PREB; "
+         "sinks on PRE and PREB take RBL and D to 0 V while both are high at PRE's start. "
          "Typed out by draw_sense_amp.py from its device table.")
 
 # ---- devices: name, type, W, L, drain, gate, source, bulk, reason
@@ -23,27 +23,32 @@ DEVICES = [
     ("MP1",   "p", "0.15u", "0.7u",  "X",   "RBL",   "VDD", "VDD",
      "inverter PMOS: narrow and long, the weak side of a low-skewed inverter: trip point near 0.38 V at tt"),
     ("MN1",   "n", "1u",    "0.5u",  "X",   "RBL",   "NS",  "VSS",
-     "inverter NMOS: W/L 2, 0.5 um2 of gate on RBL (C_RBL), L=0.5u for a threshold under the followers' ceiling"),
+     "inverter NMOS: W/L 2, 0.5 um2 of gate on RBL (2 before), so C_RBL and X's kick on RBL are smaller"),
     ("MN2",   "n", "0.15u", "0.7u",  "NS",  "SAEN",  "VSS", "VSS",
      "SAEN foot: off in standby; about 20 kohm in triode, the degeneration that makes the clamp load nearly linear"),
     ("MN3B",  "n", "0.3u",  "0.13u", "X",   "PRE",   "RBL", "VSS",
-     "transfer gate, NMOS half: short and narrow, the only PRE-gated channel on RBL"),
-    ("MP3",   "p", "1.3u",  "0.13u", "X",   "PREB",  "RBL", "VDD",
-     "balance device: its overlap charge at PREB's rise lifts RBL as the NMOS half's charge pulls it down"),
+     "transfer gate, NMOS half: short and narrow, little channel charge on RBL at PRE's fall"),
+    ("MP3",   "p", "0.3u",  "0.13u", "X",   "PREB",  "RBL", "VDD",
+     "balance device: its overlap charge at PREB's rise returns part of the NMOS half's"),
     ("MPH",   "p", "0.15u", "0.13u", "D",   "PREB",  "VDD", "VDD",
-     "leg header on PREB: on from the sink's end to PRE's fall; D is the least node the followers need"),
+     "leg header on PREB: off through the sink window, on from its end to PRE's fall"),
     ("ML00",  "n", "0.15u", "2.5u",  "D",   "TRIM0", "RBL", "VSS",
-     "trim leg 0, unit 1 of 1: follower on the static code, long for a low threshold and a high ceiling"),
-    ("ML10",  "n", "0.15u", "2.5u",  "D",   "TRIM1", "RBL", "VSS", "trim leg 1, unit 1 of 2"),
+     "trim leg 0, unit 1 of 1: follower on the static code, long for a low threshold and a high ceiling; 3.5u slowed the levels at ss"),
+    ("ML10",  "n", "0.15u", "2.5u",  "D",   "TRIM1", "RBL", "VSS", "trim leg 1, unit 1 of 2: units apart, each its own mismatch"),
     ("ML11",  "n", "0.15u", "2.5u",  "D",   "TRIM1", "RBL", "VSS", "trim leg 1, unit 2 of 2"),
     ("ML20",  "n", "0.15u", "2.5u",  "D",   "TRIM2", "RBL", "VSS", "trim leg 2, unit 1 of 4"),
     ("ML21",  "n", "0.15u", "2.5u",  "D",   "TRIM2", "RBL", "VSS", "trim leg 2, unit 2 of 4"),
     ("ML22",  "n", "0.15u", "2.5u",  "D",   "TRIM2", "RBL", "VSS", "trim leg 2, unit 3 of 4"),
     ("ML23",  "n", "0.15u", "2.5u",  "D",   "TRIM2", "RBL", "VSS", "trim leg 2, unit 4 of 4"),
-    ("MNS1",  "n", "1u",    "0.13u", "RBL", "PRE",   "M",   "VSS",
-     "start-up sink, RBL side: on while PRE and PREB overlap at PRE's start (ctrl delays PREB's fall)"),
-    ("MNS2",  "n", "1u",    "0.13u", "M",   "PREB",  "VSS", "VSS",
-     "start-up sink, VSS side: PREB's device off the RBL node, so PREB's rise does not kick RBL"),
+    ("MNS1A", "n", "1u",    "0.13u", "RBL", "PRE",   "NKA", "VSS",
+     "start-up sink, RBL side: on while PRE and PREB overlap at PRE's start (ctrl delays PREB's fall); two halves of 1u, as 1.5u in all left 20 mV at ss"),
+    ("MNS2A", "n", "1.25u", "0.13u", "NKA", "PREB",  "VSS", "VSS",
+     "start-up sink, VSS side: takes RBL from VDD to the loop's path within the window at ss; halves so that each fits the column"),
+    ("MNS1B", "n", "1u",    "0.13u", "RBL", "PRE",   "NKB", "VSS", "start-up sink, second half"),
+    ("MNS2B", "n", "1.25u", "0.13u", "NKB", "PREB",  "VSS", "VSS", "start-up sink, second half"),
+    ("MDS1",  "n", "1u",    "0.13u", "D",   "PRE",   "ND",  "VSS",
+     "D's sink: without it a line floated to VDD leaves D at VDD, and the legs empty D into RBL after the window (12-30 mV at ss)"),
+    ("MDS2",  "n", "1u",    "0.13u", "ND",  "PREB",  "VSS", "VSS", "D's sink, VSS side; 0.6u left 5.8 mV at ss, code 7"),
     ("MP4",   "p", "0.3u",  "0.13u", "X",   "SAO",   "F",   "VDD",
      "positive feedback: once SAO falls it latches X high; acts on X only, never on RBL"),
     ("MP5",   "p", "0.3u",  "0.13u", "F",   "PRE",   "VDD", "VDD", "feedback off during PRE"),

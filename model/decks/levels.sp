@@ -59,8 +59,8 @@ XD7   VDD VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      sd7 PRE PREB SAEN VDD VDD VDD VDD vd7 0 column
 CSD7  sd7    0     2f                              $ an output latch's input
-CPRE   PRE    0     96f                             $ 8 more amplifiers' PRE gates and wire
-CPREB  PREB   0     5f
+CPRE   PRE    0     64f                             $ 8 more amplifiers' PRE gates and wire
+CPREB  PREB   0     88f                             $ and their PREB gates and wire
 
 * ---- replica columns at codes 0..7, each with its own PRE drivers as ctrl gives them
 XPR0  prer0 px VDD 0 sg13g2_inv_1

@@ -45,8 +45,8 @@ XOL    SAO LAT LATB Q VDDO 0 outlatch
 * ---- loads: the other 15 columns and output latches
 CRWL0  RWL0   0  12f                               $ read-access gates and wire
 CRWL1  RWL1   0  12f
-CPRE   PRE    0  180f                              $ amplifiers' PRE gates
-CPREB  PREB   0  10f
+CPRE   PRE    0  120f                              $ amplifiers' PRE gates and wire
+CPREB  PREB   0  165f                              $ amplifiers' PREB gates and wire
 CLAT   LAT    0  10f                               $ latches' clocked gates
 CLATB  LATB   0  10f
 CQ     Q      0  10f

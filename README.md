@@ -25,7 +25,7 @@ is measured at the specification's corners, and the misses are listed in signoff
      | + wl_driver  | |  | x16 (diff) | |     +-----------+-------v------v----+
      | x16 RWL/WWL  | |  +--+---------+ |     | replica_column: 16 cells,       |
      +--+-----------+ |     |WBL/WBLB   |     | 15 hold worst leakage, 1 read-1 |
-        | RWL/WWL[15:0]     |           |     | + sense_amp_rep (offset)        |
+        | RWL/WWL[15:0]     |           |     | + sense_amp_rep (offset device) |
      +--v-------------------v-----------+-+   +---------------------------------+
      | array: 16 x column (16 bitcell8t on RBL, one sense_amp with trim legs)  |
      +-----------------------------------------------------------------------+
@@ -121,8 +121,8 @@ OPEN means every miss is listed in signoff/pending.
 
 | Folder | What |
 |---|---|
-| xschem/ | leaf cells: bitcell8t, sense_amp, sense_amp_rep, wl_driver (schematics and symbols) |
-| spice/ | hand-written blocks above them: decoder, write_driver, column, replica_column, array, ctrl (with dlat, outlatch), victrip_cal (d_cosim wrapper), victrip (top) |
+| xschem/ | leaf cells: bitcell8t, sense_amp (typed out by draw_sense_amp.py from its device table), wl_driver (schematics and symbols) |
+| spice/ | hand-written blocks above them: decoder, write_driver, column, sense_amp_rep (the replica's amplifier: sense_amp plus its offset device), replica_column, array, ctrl (with dlat, outlatch), victrip_cal (d_cosim wrapper), victrip (top) |
 | rtl/ | victrip_cal.sv, the calibration sequence |
 | model/ | victrip_model.py (the model's equations), bench.py (its command bench), decks/ (the block runs it makes), records.py (the records of make model and make model-access) |
 | flow/ | run.sh (the calibration logic through ORFS on ihp-sg13g2), config.mk, victrip_cal.sdc, check.tcl (slack at the slow and fast corners, antennas) |

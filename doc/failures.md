@@ -486,3 +486,37 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    code 1 at the end of the shortest PRE, so the level depends on PRE's width by that
    slope. Taken as the second design, with the sink moved onto PRE and PREB (no new port)
    and the sizes tuned for the margin rows (entry 50).
+50. **Candidate C tuned for the held rows, with the sink on PRE and PREB.** Design (branch
+   amp-t, commit 7aaa0df, version v12): the sink is a series pair on PRE and PREB, and ctrl
+   delays PREB's fall by two long inverters (0.56 ns at tt, 0.80 at ss, 0.45 at ff), so no
+   new port is needed; a second pair empties D in the same window; MP3 0.3 um; the
+   replica's offset is an added 0.8/0.13 PMOS on PRE with its channel ends on RBL (-14.4 to
+   -17.1 mV over the corners at code 3). Attempts on the way (runs amp-t-v1 to v11, schematic
+   column with 31.6 fF of wiring): (1) a 0.8/0.5 delay chain made the window too long (m0
+   -200 mV at ss); (2) without D's pair a line floated to VDD left D at VDD and the legs
+   emptied it into RBL after the window (residual 12-30 mV at ss); (3) an always-on base unit
+   (0.15/5) with 3.5 um legs gave the most even steps, 52, 35, 26, 21, 17, 15, 13 mV at tt,
+   but a span of 179 mV and a residual of 76.6 mV at ss; (4) MP1 0.3/0.7 lifted the trip
+   point 50 mV and cut the span; (5) 0.6 um D sinks left 5.8 mV at ss. v12 (runs
+   amp-t-v12-*): steps at tt 112, 55, 37, 27, 22, 18, 15 mV, span 285, residual at most
+   4.2 mV (ss), predicted calibrated margin 56-113 mV over the corners. The steps stay
+   compressed for the reason of entry 49.
+51. **Integrated on the drawn column: four faults found and mended.** (1) A 2 and a 2.5 um
+   sink device did not fit the column's width beside D's strap: LVS found D shorted to
+   PREB. Each is now two halves (1 and 1.25 um), in the schematic and the drawing. (2) The
+   sink conducted at the end of a precharge as well: ctrl's PREB rose 0-25 ps after PRE
+   fell in the macro, but before it in cal_margin, whose PREB load was the first
+   amplifier's 10 fF, and at ff the read's level fell 115 mV (margin 40.8 mV, run
+   i1-cal-ff). PREB's rise now waits for PRE's own fall (a low-threshold inverter on the
+   PRE line gates PREB's driver), and cal_margin and drift load PRE and PREB with the second
+   amplifier's 15 columns (120 and 165 fF): ff margin 116.4 mV, code 2 (run i3-cal-ff). (3)
+   The charge on D, at VDD through the precharge, drains into RBL through the legs once the
+   header turns off: RBL rose about 100 mV after PRE's fall at tt, ss and ff (runs
+   i2-cal-*), which slows a read of 0 and lengthens the trip ramp. The header and D's sink
+   now sit right under the leg stack, so D's strap stops there: the rise is about 75 mV at
+   tt and ff (runs i3-cal-tt, -ff). The rest is D's own wiring and junctions; a level that
+   rises after PRE only helps a read of 1, and the margin is taken at its lowest, before
+   the rise. The trip ramp of cal_margin and drift may now run 320 ns. (4) PRE carries
+   about half the load it did (8 fF a column against 17), so with the first cut's driver it
+   fell earlier: RWL trailed it by 206-225 ps at ss (project row pre_to_rwl, at most 150;
+   run i2-ra-ss). PRE's pull-down is halved.
