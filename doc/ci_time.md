@@ -193,3 +193,29 @@ the same benches and settings, took 165.5 and 190.5 core-minutes (25.6 and 28.6 
 the second with no other simulation on the machine: the same work varies by about 15 % in
 user time from run to run here, so the budget holds with little room.
 
+
+## The second amplifier
+
+The review of commit d8a1e79 measured 211.7 core-minutes on a clean clone, over the 200
+budget (design review, F13). Two levers came with the second amplifier, each measured on one
+run of one bench (`signoff sim signoff/victrip.toml BENCH --corner C`, user time from the
+shell's `time`, three to six other simulations on the machine in both runs).
+
+### latch_to_pre from mats
+
+The project row latch_to_pre (at least 50 ps, at ff) was read_access's only reason to run at
+ff. mats runs at ff anyway and reads many reads after reads (the hop), so it now saves PRE and
+the latch enable and prints the figure too; read_access runs at ss 0 and 70 C only. On the
+first amplifier, mats at ff gave 412.6 ps over its reads (run l2p-mats-ff, 17.8 user
+minutes) against read_access's 383.5 ps at ff in the CI run of commit 52b9bc7: mats' looser
+tolerance and coarser step read the gap 29 ps longer, eight times the row's bar away. One
+read_access run at ff took about 6.5 user minutes.
+
+### Fewer devices in each amplifier
+
+The second amplifier has 23 devices against 27, and none of its trim legs sits behind a
+PRE-gated switch on RBL. mats at ff took 15.5 user minutes on its first integration (run
+i1-mats-ff) against 17.8 on the first amplifier (run l2p-mats-ff), 13 % less, with the same
+bits read (656, 0 wrong, code 2).
+
+@CI2_WHOLE_RUN@
