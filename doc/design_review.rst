@@ -11,14 +11,16 @@ victrip design review
 This table keeps every fault that a review of victrip found, with the failing case, its
 severity, the fix in the design (or the reason for none) and the bench or test that shows
 it closed. R1-R12 come from the review of the plan (victrip plan: design review), case 1 of
-the second review of the plan, and F1-F8 from the review of the first cut, which read its
-netlists and the waveforms of a CI run of commit 6dbc885. A figure names the run that made
-it. A finding whose figure is not met yet also stands in signoff/pending with its best
-figure.
+the second review of the plan, F1-F8 from the review of the first cut, which read its
+netlists and the waveforms of a CI run of commit 6dbc885, and F9-F16 from the review of the
+built specification on commit d8a1e79. F10, F14, F15 and F16 are measured on the second
+amplifier and stay open for the issue that follows it. Section 3 holds the review of the
+second amplifier's plan (A1-A9). A figure names the run that made it. A finding whose
+figure is not met yet also stands in signoff/pending with its best figure.
 
-Every figure in the table is from the CI run (.ci/run) on a clean clone of commit 544c249,
+Every figure in rows R1-F8 is from the CI run (.ci/run) on a clean clone of commit 544c249,
 2026-12-25, on the drawn column's extraction in every bench that holds it, unless the row
-names another run.
+names another run; rows F9-F13 and section 3 name their runs.
 
 2. Findings
 -----------
@@ -182,7 +184,7 @@ less than its margin.
      - open: set-up and hold of A, CE, WE and D characterised on the second amplifier and held as project rows, in the issue that follows
      - open
 
-4. Review of the second amplifier
+3. Review of the second amplifier
 ---------------------------------
 
 One round on the second amplifier's plan (the schematic's device table with a reason for

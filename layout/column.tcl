@@ -209,8 +209,8 @@ set sa_devices {
     MP6   p  0.15  0.13  SAO    X      VDD    stage
     MP5   p  0.3   0.13  VDD    PRE    F      stage
     MP4   p  0.3   0.13  F      SAO    X      stage
-    MN7   n  0.3   0.13  VSS    PREB   NS6    stage
-    MN6   n  0.3   0.13  NS6    X      SAO    stage
+    MN7   n  0.6   0.13  VSS    PREB   NS6    stage
+    MN6   n  0.6   0.13  NS6    X      SAO    stage
 }
 
 # Metal3 tracks (centres). RBL runs between VSS and VDD (whose track starts at the N-well),

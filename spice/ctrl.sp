@@ -85,16 +85,16 @@ XMWI2  wrb_n  wrb    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
 * ---- precharge: PX is the first cut's; the PRE pull-down is halved with the second amplifier's lighter PRE
 XPX    px     pn     ce_l   VDD  VSS  sg13g2_nand2_2         $ PX = 0 while precharging
 XMPRP  PRE    px     VDD    VDD  sg13_lv_pmos  w=4u     l=0.2u    ng=4   $ rise: 16 amplifiers in about 0.2 ns at ss
-XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=2.22u  l=0.13u   ng=3   $ 3/8 of the kit inv_8's pull-down: PRE carries half the load it did, and RWL must follow within 150 ps
+XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=1.48u  l=0.13u   ng=2   $ a quarter of the kit inv_8's pull-down: PRE carries half the load it did; RWL follows within 150 ps
 * PREB = (px and not PRE) or pxd. Its fall trails PRE's rise by the two long inverters
 * (0.56 ns at tt, 0.80 at ss, 0.45 at ff): while PRE and PREB are both high the amplifiers'
 * start-up sinks pull RBL and D to VSS. Its rise waits for PRE's own fall (prel, a
 * low-threshold inverter on the PRE line), so the sinks never conduct at the end of a
 * precharge, whatever the two lines' loads.
-XMXD1P pxdb   px     VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u   $ delay: long like the late chain
-XMXD1N pxdb   px     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
-XMXD2P pxd    pxdb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u
-XMXD2N pxd    pxdb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
+XMXD1P pxdb   px     VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ delay: long like the late chain
+XMXD1N pxdb   px     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
+XMXD2P pxd    pxdb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u
+XMXD2N pxd    pxdb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMPLP  prel   PRE    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u   $ PRE low: threshold under half VDD
 XMPLN  prel   PRE    VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 XMPB1D npb    pxd    VDD    VDD  sg13_lv_pmos  w=2u     l=0.2u    $ AOI: pxd's PMOS at VDD
@@ -145,10 +145,10 @@ XMLBN  LEB    LE     VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
 XLPR   PRE_R  clkb   clkp   prer_l VDD VSS dlat
 XPXR   pxr    pn     prer_l VDD  VSS  sg13g2_nand2_2
 XPRER  PRER   pxr    VDD    VSS  sg13g2_inv_1              $ one amplifier: 1/16 of PRE's load
-XMRY1P pxrdb  pxr    VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u   $ PREBR = (pxr and not PRER) or pxrd, as PREB
-XMRY1N pxrdb  pxr    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
-XMRY2P pxrd   pxrdb  VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.45u
-XMRY2N pxrd   pxrdb  VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.45u
+XMRY1P pxrdb  pxr    VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ PREBR = (pxr and not PRER) or pxrd, as PREB
+XMRY1N pxrdb  pxr    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
+XMRY2P pxrd   pxrdb  VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u
+XMRY2N pxrd   pxrdb  VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMRLP  prelr  PRER   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u   $ PRER low, as prel
 XMRLN  prelr  PRER   VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 XPBR1  prebr1 pxr    prelr  pxrd VDD  VSS  sg13g2_a21oi_1

@@ -54,8 +54,9 @@ DEVICES = [
     ("MP5",   "p", "0.3u",  "0.13u", "F",   "PRE",   "VDD", "VDD", "feedback off during PRE"),
     ("MP6",   "p", "0.15u", "0.13u", "SAO", "X",     "VDD", "VDD",
      "output stage PMOS: weak, so the output threshold sits low and X need not swing to mid-rail"),
-    ("MN6",   "n", "0.3u",  "0.13u", "SAO", "X",     "NS6", "VSS", "output stage NMOS"),
-    ("MN7",   "n", "0.3u",  "0.13u", "NS6", "PREB",  "VSS", "VSS",
+    ("MN6",   "n", "0.6u",  "0.13u", "SAO", "X",     "NS6", "VSS",
+     "output stage NMOS: strong, so SAO falls as soon as X starts to rise (resolve at ss)"),
+    ("MN7",   "n", "0.6u",  "0.13u", "NS6", "PREB",  "VSS", "VSS",
      "output stage foot on PREB: off during PRE, when X sits near the trip point; SAO held high by MP6"),
 ]
 

@@ -347,7 +347,7 @@ C {lab_pin.sym} 560 200 2 0 {name=l21B sig_type=std_logic lab=VDD}
 T {output stage PMOS: weak, so the output threshold sits low and X need not swing to mid-rail} 580 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MN6
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -359,10 +359,10 @@ C {lab_pin.sym} 1140 200 0 0 {name=l22G sig_type=std_logic lab=X}
 C {lab_pin.sym} 1220 230 2 0 {name=l22S sig_type=std_logic lab=NS6}
 N 1220 200 1260 200 {lab=VSS}
 C {lab_pin.sym} 1260 200 2 0 {name=l22B sig_type=std_logic lab=VSS}
-T {output stage NMOS} 1280 240 0 0 0.2 0.2 {}
+T {output stage NMOS: strong, so SAO falls as soon as X starts to rise (resolve at ss)} 1280 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=MN7
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -520,3 +520,51 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    about half the load it did (8 fF a column against 17), so with the first cut's driver it
    fell earlier: RWL trailed it by 206-225 ps at ss (project row pre_to_rwl, at most 150;
    run i2-ra-ss). PRE's pull-down is halved.
+52. **Read energy on the second amplifier: 2.44 pJ, and three attempts that do not reach
+   2 pJ.** Symptom: `read_energy` at tt read 2.439 pJ (sense amplifiers 1.401, ctrl 0.920,
+   decoder 0.066, CLK driver 0.052; run i5-re-tt), against 2.36 on the first amplifier.
+   Cause, from the amplifiers' supply over one cycle: about 13 fJ a column in the sink window,
+   where the inverter's PMOS, fully on with RBL at 0 V, feeds the sink through the transfer
+   gate's NMOS half; about 25 fJ as the legs recharge RBL and D from 0 V; 5-7 uA through the
+   rest of the precharge; about 8 fJ after the edge. ctrl's largest single cost is PREB's
+   rise, now loaded with the sinks' gates (0.43 pJ). Attempts (branch amp-e, from amp2;
+   attempts 2 and 3 on the schematic column with the drawn wiring as capacitors, whose
+   unchanged design reads 2.025 pJ, run amp-e-0s-re-tt): (1) a shorter sink window, the
+   delay inverters 0.36 um long: the window only went from 0.59 to 0.52 ns at tt, since
+   PREB's driver sets most of it, and the energy did not move (2.442 pJ, commit 0dfaf19,
+   run amp-e-1-re-tt). (2) The transfer gate's NMOS half on a local node that PREB holds low
+   through the window: -0.120 pJ (1.906 against 2.025), but X charges to VDD in the window
+   and lands on RBL when the gate closes, lifting code 0 by 13 mV: span 268.7 mV at tt
+   (against 280), margin 30.05 mV at ss on code 2 (commits c9f29bd and 19264f9, runs
+   amp-e-2s-*). (3) The RBL sinks' PREB-side halves 0.75 um in place of 1.25: -0.050 pJ
+   (1.976), span -3.4 mV at tt, which takes the drawn column under 280 (commit bddb387, runs
+   amp-e-3s-*). Both together: -0.165 pJ, so about 2.27 pJ on the drawn column. Not taken:
+   none reaches the row, and each costs the span or the margin at ss. The larger shares that
+   remain are the legs' recharge after the window (about 0.45 pJ), the clamp's current through
+   the rest of the precharge (about 0.4 pJ) and PREB's rise (0.3-0.43 pJ); the row stands in
+   signoff/pending.
+53. **Mismatch samples at ss landed under 30 mV: the replica passes a code whose level is
+   under its trip point.** Symptom: in the first CI-style run of the second amplifier
+   (clean clone of commit fbdfe2e's successor), cal_margin at ss landed 7 of 21 runs on code
+   2 with margins of 27.6-41.1 mV, 2 of them under the row's 30 mV (samples 5 and 18); the
+   other 14 on code 3 at 57.7-66.5 mV. Cause, from the replica's waveforms at code 1 in
+   sample 18: RBL stood at 330 mV just after PRE's fall, under the trip point (about 368
+   mV); REP_OUT began to fall (0.58 V at 1.5 ns), but D's charge draining through the legs
+   lifted RBL to 388 mV within 2 ns, and the slow inverter at ss recovered before the
+   feedback latched, so the replica held a read-1 and calibration added its guard step to
+   code 1. Attempts: (1) a keeper on the replica's output (an inverter of SAO with a high
+   threshold and an NMOS that holds SAO low, released by PREB): it loaded SAO, the dip
+   stayed at 0.71 V, above what an inverter can detect at ss (its threshold cannot exceed
+   VDD - |V_TP|, about 0.6 V), and the nominal ss run then landed on code 2 at 28.7 mV
+   (run k1-cal-ss); not taken. (2) A stronger output stage (MN6 and MN7 0.6 um): SAO falls
+   sooner once X rises, but the same samples passed at code 1 (run k2-cal-ss20, 26.9-40.3
+   mV on code 2); kept for the resolve time. (3) An NMOS follower header on PRE, so that D
+   sat about V_T under VDD: D sagged to about 0.65 V at code 2 and starved the legs, a read
+   of 1 at code 2 fell to 298 mV and column_read read it wrong; not taken. (4) A shorter
+   sink window, the delay inverters 0.25 then 0.13 um long: the loop has more of the
+   precharge to settle, which at ss lifts every level by about 4-8 mV and little at ff
+   (residual at most 1.1 mV at every corner, runs w2-su-*); every ss run then lands on code
+   2, at 28.5-47.4 mV (run w2-cal-ss20; ff 119.6-136.8 mV, run w2-cal-ff20). (5) PRE's fall
+   slowed further (a quarter of the kit inv_8's pull-down), so the precharge ends later in
+   the rise that D's charge gives: see the whole run's figures (doc/ci_time.md, The second
+   amplifier) for where the ss samples landed.
