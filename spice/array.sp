@@ -61,7 +61,7 @@ CRW15  RWL15  VSS  5f
 CWW15  WWL15  VSS  5f
 
 * ---- RBL to RBL across the VSS shield track between any two columns (nodes XCOLn.RBL)
-* Two drawn columns side by side couple 0.054 fF (make rbl_coupling), held here as 0.12 fF,
+* Two drawn columns side by side couple 0.088 fF (make rbl_coupling), held here as 0.12 fF,
 * the first drawing's 0.108 fF rounded up.
 * Unshielded, 40 um of side-by-side metal would couple about 1.6 fF, enough to pull a
 * floating RBL holding a 1 past its trip point while both neighbours fall (second review,
