@@ -93,7 +93,7 @@ XL6    rl6 sl6 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
 CL6    rl6 0 30f
 
 * ---- trip ramp: RBL sinks from 48 ns, about 2 mV/ns on codes 0..7 and 1 mV/ns on the second
-* code 3 (130 and 65 nA into the drawn column's 57 fF at code 3; cal_margin's rate), to 300 ns
+* code 3 (130 and 65 nA into the drawn column's 57 fF at code 3; cal_margin's rate), to 400 ns
 IR0    xc0.rbl 0 PWL(0 0 48n 0 48.1n 130n)
 IR1    xc1.rbl 0 PWL(0 0 48n 0 48.1n 130n)
 IR2    xc2.rbl 0 PWL(0 0 48n 0 48.1n 130n)
@@ -111,7 +111,7 @@ IR8    xc8.rbl 0 PWL(0 0 48n 0 48.1n 65n)
 
 * ---- analysis
 * reltol 1e-3 and a 200p cap: levels within 0.3 mV of 1e-4 and 100p at tt, 2x faster (CI time)
-.tran 200p 300n
+.tran 200p 400n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -146,8 +146,8 @@ less than its margin.
    * - F9
      - The calibration decided nothing: code 2 in 105 of 105 ``cal_margin`` runs and 5 of 5 ``mats`` runs, since code 0 sat 15-73 mV under the trip point and code 1 26-63 mV above it at every corner; the margin's spread over the corners (58.6 at sf to 126.7 mV at fs) was the process's
      - high
-     - @F9_FIX@
-     - @F9_SHOWN@
+     - steps from under the trip point were the aim (second amplifier, doc/failures.md 47-53); the follower legs still give a first step of 98-136 mV, so the replica passes at code 1 everywhere and code 2 is the calibrated code at every corner and sample. Not closed: the row's margins hold, but the calibration still decides nothing
+     - ``cal_margin`` code at every corner and sample: 105 of 105 runs on code 2; margin tt 100.1, ss 40.1, ff 136.9, sf 55.0, fs 113.8 mV nominal, 33.1-143.7 over the 100 samples (the CI run on a clean clone of commit 6a78db5); open (signoff/pending: trim_step_min, trim_step_max)
    * - F10
      - The read lands late in the high phase: at ss 70 C the output latch opens 3.78 ns after CLK's rise and closes at its fall; the hop and after-idle program read 72 of 144 bits wrong with CLK high 3.5 ns
      - low
@@ -156,18 +156,18 @@ less than its margin.
    * - F11
      - The injection was larger than a step: ``trim`` at tt 25 mV at code 0 to 84 at code 7 (41 to 126 at ff), the channel charge of the PRE-gated switches on RBL, against steps of 79 ... 10 mV
      - medium
-     - @F11_FIX@
-     - @F11_SHOWN@
+     - no PRE-gated switch on RBL: the legs' drains sit on a node switched by a PREB-gated header; the transfer gate keeps only a 0.3/0.13 NMOS half on PRE; the sink's RBL-side halves on PRE add their charge
+     - ``trim`` inject{k}_mv at every corner, plotted beside the levels in the datasheet: largest injection 18.0 mV at tt, 16.5 ss, 14.8 sf, 17.6 fs (the CI run on a clean clone of commit 6a78db5; ff did not run there, its trip ramp ran out, see doc/failures.md), against 84 at tt before
    * - F12
      - ``make typ`` failed on a fresh clone ("schematic of column: there is no file build/layout/column.spice"); typ, cal, signoff and crossings did not build the drawn column; after ``make column`` typ ran 18 minutes of one core silently and printed the figures, not the words read
      - high
      - typ, cal, signoff and crossings depend on the drawn column as test and model do; typ says how long it runs, then prints every word read with its expected word from the run's post script; the README gives its time
-     - @F12_SHOWN@
+     - ``make typ`` on a fresh clone of commit 6a78db5, HOME an empty folder: the column built, MATS+ at tt 0 bits wrong of 656 read, code 2, and the 41 words read printed with their expected words, in 17.7 minutes (16.8 of user time)
    * - F13
      - CI over its size: 211.7 core-minutes of user time on a clean clone of commit d8a1e79, against 200
      - medium
-     - @F13_FIX@
-     - @F13_SHOWN@
+     - fewer devices in each amplifier (23 against 27: mats at ff 15.5 against 17.8 user minutes); latch_to_pre taken from mats at ff, so read_access runs at ss only (doc/ci_time.md, The second amplifier)
+     - ``.ci/run`` prints the user time: 155.7 core-minutes on a clean clone of commit cf14a0e with nothing else on the machine (read_access still ran at ff there), 180.0 on commit 6a78db5 beside the model's two runs and a ``make typ``
    * - F14
      - The model's margin and the row's disagreed: margin_model 32.2 mV at sf (32 % of its draws under 30 mV) where ``cal_margin`` gave 58.6 (0 of 20 samples under)
      - medium
@@ -208,44 +208,44 @@ The figures under "Shown by" are from the runs named there.
      - Calibrated margin over 150 mV at ff 1.32 V 70 C: the replica fails at code 0 and passes at code 1, so calibration lands on code 2, 148-150 mV above the trip point at PRE's fall (first steps 104-116 and 60 mV)
      - high
      - code 0 lowered by the sink and the delayed header (m0 -59 to -163 mV over the corners) and the replica's offset from an added device, so ff lands on code 2 at about 116 mV
-     - @A1_SHOWN@
+     - ``cal_margin`` at ff: 136.9 mV nominal, 126.8-143.7 over 20 samples (the CI run on a clean clone of commit 6a78db5)
    * - A2
      - The sink's window too short at ss 1.08 V 0 C: from a line floated to 1.05 V RBL reached only 177-224 mV before PREB fell; residual 38.6 mV at code 1
      - high
      - window 0.80 ns at ss (two 0.15/0.45 um inverters), the RBL pair 2 and 2.5 um (in halves), and a pair on D
-     - @A2_SHOWN@
+     - ``sa_startup`` residual at every corner: tt 0.45, ss 1.21, ff 0.18, sf 0.94, fs 1.03 mV (the CI run on a clean clone of commit 6a78db5)
    * - A3
      - Trim rows at tt: span 247 mV, steps 99 ... 13 mV; the sink makes code 0's level unsettled and the first step larger
      - high
      - none within this topology: a follower's current falls 4.3-4.7 times from 0.38 to 0.66 V at tt, where equal steps need 1.55 (doc/failures.md, 47-50); the span row is met at tt by a lower code 0, the step rows stay pending
-     - @A3_SHOWN@
+     - ``trim`` at tt: span 283.7 mV (met), steps 110.5 ... 14.5 mV (missed, signoff/pending) (the CI run on a clean clone of commit 6a78db5)
    * - A4
      - PRE current at the calibrated code 5.3-5.6 uA over the last ns of PRE at tt, 9.4-9.5 uA over the whole precharge with the recharge after the sink
      - medium
      - none in the amplifier: in the read energy's all-zero reads every RBL starts the precharge at 0 V anyway, so the sink costs nothing there; the read-energy row takes the whole cycle
-     - @A4_SHOWN@
+     - ``read_energy`` i_pre_ua 14.1 uA a column over the whole precharge; ``trim`` i_pre_ua_code2 5.7 uA over its last ns (the CI run on a clean clone of commit 6a78db5); pending (pre_current)
    * - A5
      - Resolve at ss 1.02-1.61 ns at codes 2-7, against the 0.7 ns budget: X rises through MP1 alone
      - medium
      - not fixed: a lower output threshold raises the risk of SAO falling during the precharge; the latch enable now follows the resolve time instead
-     - @A5_SHOWN@
+     - ``column_read`` resolve 1.22 ns at ss (stretch row, 2.09 before); ``read_access`` at ss 70 C: the latch enable opens 0.86 ns after SAO falls, access 3.66 ns (the CI run on a clean clone of commit 6a78db5)
    * - A6
      - The replica offset not alike at every corner: a 1.2 um offset PMOS inverts at tt and ff (-27 to -32 mV) and not at ss (-14 mV)
      - medium
      - 0.8 um: -14.4 to -17.1 mV over the five corners at code 3 (branch amp-t, runs amp-t-v12-trim-*); no MIM capacitor, whose plates would need the macro's top metals over the replica
-     - @A6_SHOWN@
+     - runs amp-t-v12-trim-* (branch amp-t)
    * - A7
      - The plan said nothing but the transfer gate injects at PRE's fall; the sink's RBL-side device, on PRE, injects 4.7-14 mV
      - low
      - the datasheet's amplifier section counts it; the replica has the same device, so calibration removes it
-     - ``trim`` inject{k}_mv at every corner: @A7_SHOWN@
+     - ``trim`` inject{k}_mv at every corner: as F11
    * - A8
      - D pumped above VDD in the sink window when RBL starts high (1.62 V at ss to 1.87 V at ff at code 7)
      - low
      - D's own sink pair takes D to VSS in the same window
-     - @A8_SHOWN@
+     - ``sa_startup`` residual as A2 (the CI run on a clean clone of commit 6a78db5)
    * - A9
      - The sink gates add about 42 fF each to PRE and PREB
      - medium
      - counted: cal_margin and drift load PRE with 120 fF and PREB with 165 fF for the other 15 columns; the macro carries its own
-     - ``read_energy`` at tt: @A9_SHOWN@
+     - ``read_energy`` at tt: 2.52 pJ, ctrl 0.99 pJ (the CI run on a clean clone of commit 6a78db5); pending (read_energy)

@@ -34,51 +34,56 @@ is measured at the specification's corners, and the misses are listed in signoff
 
 ## Results
 
-Every figure below is from the CI run (.ci/run) on a clean clone of commit 52b9bc7 on
-2026-12-25 (signoff run signoff/victrip.toml, SIGNOFF OPEN with every miss listed in
-signoff/pending; signoff/column.toml, SIGNOFF PASS), on the drawn column's extraction in
-every bench that holds it, and from the model's records in doc/records (make model and make
-model-access on commit 52eb451). The whole run took 25.4 minutes on 8 cores and 165.1
-core-minutes of user time. doc/datasheet.md gives every figure with its conditions.
+Every figure below is from the CI run (.ci/run) on a clean clone of commit 6a78db5 on
+2026-12-25 (branch amp2, the second amplifier), on the drawn column's extraction in every
+bench that holds it, and from the model's records in doc/records (make model and make
+model-access on the same sources). signoff/column.toml gave SIGNOFF PASS. signoff/victrip.toml
+did not close in that run: three runs stopped on ngspice's 'timestep too small' (standby at
+ss, read_access at ff) or ran out of trip ramp (trim at ff), so the rows wake at ss,
+latch_to_pre and trim_m0 at ff had no figure there. The commit after it takes latch_to_pre
+from mats (0 runs lost there: 244.8 ps at ff), gives trim's ramp 400 ns and standby reltol
+2e-4; those three benches were rerun alone at those corners, not the whole run (doc/ci_time.md
+says what they gave). The run took 180.0 core-minutes of user time beside
+other simulations; the run of commit cf14a0e, alone on the machine, took 155.7.
+doc/datasheet.md is still the first amplifier's edition (signoff/pending, datasheet).
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| Read access into 10 fF | <= 5 ns | 4.59 ns (ss 0 C 3.96) | ss 70 C | met |
+| Read access into 10 fF | <= 5 ns | 3.66 ns (ss 0 C 3.20) | ss 70 C | met |
 | MATS+ bits wrong after calibration (512) | 0 | 0 at all five corners; address hop 0; reads after an idle cycle 0 | all | met |
-| Calibrated margin | 30-150 mV | tt 91.8, ss 72.1, ff 121.7, sf 58.6, fs 126.7 mV (nominal, five corners) | sf | met |
-| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 53.5-131.1 mV over 100 samples, every sample inside | sf, fs | met |
-| Read energy per word | <= 2 pJ | 2.36 pJ (sense amplifiers 1.33, ctrl 0.91, decoder 0.06, CLK driver 0.05; PRE current 10.5 uA a column) | tt | missed after three attempts, pending |
-| Standby current, macro supply | <= 500 nA | 338.6 nA (array 117, sense amplifiers 78, decoder and drivers 56, ctrl 86) | ff | met |
+| Calibrated margin | 30-150 mV | tt 100.1, ss 40.1, ff 136.9, sf 55.0, fs 113.8 mV (nominal) | ss, ff | met |
+| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 33.1-143.7 mV over 100 samples (ss 33.1-51.1, ff 126.8-143.7) | ss, ff | met |
+| Read energy per word | <= 2 pJ | 2.52 pJ (sense amplifiers 1.41, ctrl 0.99, decoder 0.07, CLK driver 0.05) | tt | missed after three attempts on the second amplifier, pending |
+| Standby current, macro supply | <= 500 nA | 357.0 nA (array 117, sense amplifiers 76, decoder and drivers 56, ctrl 107) | ff | met |
 | Calibration done | <= 24 cycles | 8 cycles (code 2), CAL_FAIL 0, every run | all | met |
-| Trim span | >= 280 mV | 200.1 mV | tt | missed, pending |
-| Precharge loop phase margin | >= 45 deg | 93.6-94.6 deg | - | met |
-| Precharge start-up residual | 0-5 mV | tt 27.3, ss 45.2, ff 16.2, sf 43.5, fs 49.3 mV | fs | missed, pending |
+| Trim span | >= 280 mV | 283.7 mV | tt | met |
+| Precharge loop phase margin | >= 45 deg | 89.2-90.9 deg | - | met |
+| Precharge start-up residual | 0-5 mV | tt 0.45, ss 1.21, ff 0.18, sf 0.94, fs 1.03 mV | ss | met |
 | Calibration-logic bench / reset test | 0 / 0 | 0 failures / 0 unknown outputs (Icarus) | - | met |
-| Model access against the transistors | <= 15 % | 0-0.85 % over the five corners; 0-0.6 % over 0-70 C and 1.08-1.32 V at tt and ss | ff | met |
-| Flow: routing and antenna violations | 0 | 0 (55 cells, 947 um2, core 60 x 60.5 um) | - | met |
-| Flow: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.113 ns (hold at fast; setup 4.00 ns slow, 4.46 fast) | fast | met |
-| Read energy (stretch) | <= 1 pJ | 2.36 pJ | tt | stretch, missed |
-| Read-error probability (stretch, model) | <= 1e-6 | 4.9e-12 | ss | stretch, met |
+| Model access against the transistors | <= 15 % | 0-0.19 % over the five corners | tt | met |
+| Flow: routing and antenna violations | 0 | 0 | - | met |
+| Flow: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.113 ns | fast | met |
+| Read energy (stretch) | <= 1 pJ | 2.52 pJ | tt | stretch, missed |
+| Read-error probability (stretch, model) | <= 1e-6 | 5.6e-99 | sf | stretch, met |
 
-Project rows: hop and after_idle 0 bits at all five corners, wake 0 bits (ss, ff),
-pre_to_rwl 133.9 ps at ss 70 C (125.1 at 0 C; at most 150), latch_to_pre 383.5 ps at ff (at
-least 50), q_false 0.70-1.11 mV over the five corners (at most 120), trim_m0 -73.0 to -14.9
-mV (at most +20), trim_step_min 9.7 mV and trim_step_max 79.1 mV at tt (25-60 mV: missed,
-pending), drift 0 bits at all five corners (margin after the supply step 51.9-115.4 mV),
-cal_saturate 20 cycles, and the logic bench on the flow's final netlist 0 failures and 0
-unknown outputs. The four planted faults are caught: the replica's RBL wire load dropped
-(margin), the amplifier's inverter pull-up drawn at L = 7 um (the model's access, 105-133 %
-off), CAL_FAIL dropped in the logic, and an RBL contact dropped in the drawn column (LVS).
-signoff/column.toml gives SIGNOFF PASS on the drawn column: DRC clean, LVS match,
-column_read 0 bits wrong; its stretch row, the amplifier's resolve time, is 2.09 ns at ss
-against 0.7. Two drawn columns side by side give 0.108 fF between their RBLs (`make
-rbl_coupling`).
+The calibrated code, at every corner and mismatch sample (cal_margin, 21 runs a corner): code
+2 in all 105 runs. The first step of the trim is 98-136 mV over the corners, so the replica
+passes at code 1 at every corner and the margins spread with the process (about 40 mV at ss
+to 137 at ff); the calibration still decides nothing (design review, F9, open).
 
-The model (model/victrip_model.py) puts the calibrated code at 2 at every corner, as the
-transistors do, and its access within 1 % of the transistors', because the output latch's
-opening sets the access at every corner. Its margin, with a quasi-static trip point, is 19
-to 35 mV under the margin row's: 32.2 mV at sf and 37.0 at ss, where a third and a tenth of
-its draws fall under 30 mV (signoff/pending, margin_model; datasheet, section 8.4).
+Project rows: hop and after_idle 0 bits at all five corners, pre_to_rwl 85.3 ps at ss 70 C
+(77.9 at 0 C; at most 150), q_false 0.61-1.12 mV (at most 120), trim_m0 -77 (tt) to -158 mV
+(ss) at tt, ss, sf and fs (ff: no figure in that run), trim_step_min 14.5 mV and
+trim_step_max 110.5 mV at tt (25-60 mV: missed, pending), drift 0 bits at all five corners
+(margin after the supply step -2.5 mV at ss to 125.1 at ff: the read of 1 still reads right,
+since RBL rises after PRE's fall), cal_saturate 20 cycles, and the logic bench on the flow's
+final netlist 0 failures and 0 unknown outputs. Three of the four planted faults are caught:
+the amplifier's inverter pull-up drawn at L = 7 um (the model's access), CAL_FAIL dropped in
+the logic, and an RBL contact dropped in the drawn column (LVS). The fourth, the replica's RBL
+wire load dropped, no longer moves the calibrated code and stands in signoff/pending as a
+listed miss. signoff/column.toml gives SIGNOFF PASS on the redrawn amplifier; its stretch row,
+the resolve time, is 1.22 ns at ss against 0.7 (2.09 before). Two drawn columns side by side
+give 0.088 fF between their RBLs (`make rbl_coupling`).
 
 ## Set up and run
 
@@ -89,9 +94,13 @@ make test    # what CI runs: build, pytest, the logic bench, signoff run, the pe
 
 Both work from a clean clone: each target first builds what it simulates (the leaf cells'
 netlists, the stimulus and the drawn column). `make typ` simulates the whole macro as
-transistors over 107 clock cycles, which takes about @TYP_MIN@ minutes of one core with nothing
+transistors over 107 clock cycles, which took 17.7 minutes (16.8 of user time) on a fresh clone of commit 6a78db5 with nothing
 shown; it then prints the calibration's outcome and every word read beside the word expected.
-`make test` takes about @TEST_MIN@ minutes on 8 cores (@TEST_CORE@ core-minutes of user time).
+`make test` took about 25 minutes on 8 cores and 155.7 core-minutes of user time (the CI run of
+commit cf14a0e).
+The measurement scripts need numpy; `make model`, `make model-access` and `make datasheet`
+also need scipy and matplotlib. `.ci/run` installs them into build/venv: put build/venv/bin
+first on PATH to use them from make.
 
 Other targets: `make column` (the drawn read column: Magic draws build/layout/column.gds, then
 the latch-up and wide-metal figures; `signoff run signoff/column.toml` judges it), `make

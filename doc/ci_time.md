@@ -218,4 +218,17 @@ PRE-gated switch on RBL. mats at ff took 15.5 user minutes on its first integrat
 i1-mats-ff) against 17.8 on the first amplifier (run l2p-mats-ff), 13 % less, with the same
 bits read (656, 0 wrong, code 2).
 
-@CI2_WHOLE_RUN@
+### The whole run on the second amplifier
+
+The CI run (.ci/run) on a clean clone of commit cf14a0e, with nothing else on the machine,
+took 155.7 core-minutes of user time (system 0.9) and about 25 minutes on 8 cores, as the
+run printed: 22 % under the budget's 200, against 211.7 for commit
+d8a1e79 on the review's clean clone. read_access still ran at ff there (the latch_to_pre
+row's figure was not yet moved to mats). The run of commit 6a78db5 took 180.0 core-minutes
+beside the model's two make targets and a `make typ` on the same machine, and lost three
+runs to the simulator: standby at ss (reltol 5e-4) and read_access at ff stopped on 'timestep
+too small', and trim at ff ran out of its 300 ns trip ramp (the level at code 3 rises after
+PRE's fall on the second amplifier). The commit after it takes latch_to_pre from mats (244.8
+ps at ff in that run), gives trim 400 ns and standby reltol 2e-4 (7.1 user minutes at ss on
+the first amplifier); @F1_RERUNS@
+

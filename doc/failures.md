@@ -565,6 +565,11 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    precharge to settle, which at ss lifts every level by about 4-8 mV and little at ff
    (residual at most 1.1 mV at every corner, runs w2-su-*); every ss run then lands on code
    2, at 28.5-47.4 mV (run w2-cal-ss20; ff 119.6-136.8 mV, run w2-cal-ff20). (5) PRE's fall
-   slowed further (a quarter of the kit inv_8's pull-down), so the precharge ends later in
-   the rise that D's charge gives: see the whole run's figures (doc/ci_time.md, The second
-   amplifier) for where the ss samples landed.
+   slowed, so the precharge ends later in the rise that D's charge gives and every level
+   the margin reads is higher: with a quarter of the kit inv_8's pull-down the ss runs read
+   37.2-55.2 mV but ff reached 151.5 mV (runs w3-cal-ss20, w3-cal-ff20); with 0.3 of it
+   (1.76 um) ss reads 33.1-51.1 and ff 126.8-143.7 mV, every run on code 2 (runs
+   w4-cal-ss, w4-cal-ff). Taken. The window of 30-150 mV is then held with 3-6 mV to spare
+   at ss and ff: with steps this unequal every corner lands on code 2 and the margins spread
+   over the process (about 35 mV at ss to 140 at ff), which is what design review F9 found
+   and what the second amplifier was to mend.
