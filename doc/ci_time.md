@@ -230,5 +230,5 @@ runs to the simulator: standby at ss (reltol 5e-4) and read_access at ff stopped
 too small', and trim at ff ran out of its 300 ns trip ramp (the level at code 3 rises after
 PRE's fall on the second amplifier). The commit after it takes latch_to_pre from mats (244.8
 ps at ff in that run), gives trim 400 ns and standby reltol 2e-4 (7.1 user minutes at ss on
-the first amplifier); @F1_RERUNS@
+the first amplifier); rerun alone on that commit's sources with the change (`signoff sim ... --corner C`), standby at ss read wake_bits_wrong 0 (i_standby 1.43 nA) and at ff 357.0 nA with wake 0, and trim at ff m0 -67.4 mV, span 348.6 mV. The whole run of that last commit was not made here.
 
