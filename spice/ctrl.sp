@@ -82,16 +82,16 @@ XMEWN  ENW    enwb   VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
 XMWI1  wrb_n  wrb    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u    $ wr for the ENW gate
 XMWI2  wrb_n  wrb    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
 
-* ---- precharge: PX is the first cut's; the PRE pull-down is halved with the second amplifier's lighter PRE
+* ---- precharge: PX is the first cut's; the PRE pull-down is 0.3 of inv_8's for the second amplifier's lighter PRE
 XPX    px     pn     ce_l   VDD  VSS  sg13g2_nand2_2         $ PX = 0 while precharging
 XMPRP  PRE    px     VDD    VDD  sg13_lv_pmos  w=4u     l=0.2u    ng=4   $ rise: 16 amplifiers in about 0.2 ns at ss
 XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=1.76u  l=0.13u   ng=2   $ 0.3 of the kit inv_8's pull-down: PRE carries half the load it did; RWL follows within 150 ps
-* PREB = (px and not PRE) or pxd. Its fall trails PRE's rise by the two long inverters
-* (0.56 ns at tt, 0.80 at ss, 0.45 at ff): while PRE and PREB are both high the amplifiers'
+* PREB = (px and not PRE) or pxd. Its fall trails PRE's rise by two minimum inverters and
+* PREB's own driver: while PRE and PREB are both high the amplifiers'
 * start-up sinks pull RBL and D to VSS. Its rise waits for PRE's own fall (prel, a
 * low-threshold inverter on the PRE line), so the sinks never conduct at the end of a
 * precharge, whatever the two lines' loads.
-XMXD1P pxdb   px     VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ delay: long like the late chain
+XMXD1P pxdb   px     VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ delay: 0.45u made the window too short a part of PRE at ss
 XMXD1N pxdb   px     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMXD2P pxd    pxdb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u
 XMXD2N pxd    pxdb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
