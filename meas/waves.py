@@ -184,6 +184,12 @@ def minimum(waves, name, start, stop):
     return float(at), float(low)
 
 
+def maximum(waves, name, start, stop):
+    """(time, value) of a vector's highest point within [start, stop], as minimum."""
+    at, low = minimum(Waves(waves.time, {name: -waves[name]}, waves.source), name, start, stop)
+    return at, -low
+
+
 def average(waves, name, start, stop):
     return integral(waves, name, start, stop) / (stop - start)
 
