@@ -17,8 +17,10 @@ set_load 0.010 [all_outputs]                                  ;# ctrl's inputs a
 # the cycle, as the replica precharges again.
 set_input_delay  -clock clk -max [expr {$period / 2}] [get_ports rep_out]
 set_input_delay  -clock clk -min 0.0                  [get_ports rep_out]
-# ctrl latches pre_r and eval_r in low-phase latches, which close at the next rising edge.
+# ctrl latches pre_r in a latch that closes at CLK's fall (the replica's precharge gate) and
+# in one that closes at the next rising edge; the other outputs reach gates of the same cycle.
 set_output_delay -clock clk -max 2.0 [all_outputs]
+set_output_delay -clock clk -max [expr {$period / 2 + 0.5}] [get_ports pre_r]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # rst_n is asynchronous: it clears the two synchroniser flops at once, and its release

@@ -1,9 +1,9 @@
 // -----------------------------------------------------------------------------------------
 // victrip_cal.sv    Start-up calibration of the precharge trim code
 // -----------------------------------------------------------------------------------------
-// victrip_cal only enables: ctrl latches pre_r in a low-phase latch and makes the replica's
-// precharge fall and its wordline rise on the CLK edge that ends the pre cycle, with the same
-// drivers and edges as a data column (design review R4). Every output is a flop.
+// victrip_cal only enables: ctrl latches pre_r and makes the replica's precharge fall and its
+// wordline rise on the CLK edge that ends the pre cycle, with the same drivers and edges as a
+// data column (design review R4). Every output is a flop.
 `timescale 1ns/1ps
 
 module victrip_cal (

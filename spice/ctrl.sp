@@ -139,11 +139,16 @@ XMLBP  LEB    LE     VDD    VDD  sg13_lv_pmos  w=1.2u   l=0.13u   $ 16 latches' 
 XMLBN  LEB    LE     VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
 
 * ---- the replica's copies of the phase drivers
-* PRE_R is latched in the low phase like CE, so the replica precharges in the low phase
-* before an edge and its precharge falls on that edge through the same NOR and NAND as PRE;
-* its wordline rises on that edge through a wl_driver and stays up while EVAL_R is high.
-XLPR   PRE_R  clkb   clkp   prer_l VDD VSS dlat
-XPXR   pxr    pn     prer_l VDD  VSS  sg13g2_nand2_2
+* The replica's precharge falls on the edge that ends its pre cycle through the same NOR and
+* NAND as PRE. The NAND's gate prer_h is PRE_R latched in the high phase: it changes only
+* after pn has fallen at CLK's rise and holds through the low phase, so pn's rise at CLK's
+* fall meets a settled gate. A low-phase latch released its 1 after pn had risen and PRER
+* pulsed in every evaluation cycle. prer_l, latched in the low phase like CE, holds SAENR and
+* the wordline gate from the precharge into the evaluation; the wordline rises on the edge
+* through a wl_driver and stays up while EVAL_R is high.
+XLPH   PRE_R  clkp   clkb   prer_h VDD VSS dlat          $ open while CLK is high
+XLPR   PRE_R  clkb   clkp   prer_l VDD VSS dlat          $ open while CLK is low
+XPXR   pxr    pn     prer_h VDD  VSS  sg13g2_nand2_2
 XPRER  PRER   pxr    VDD    VSS  sg13g2_inv_1              $ one amplifier: 1/16 of PRE's load
 XMRY1P pxrdb  pxr    VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ PREBR = (pxr and not PRER) or pxrd, as PREB
 XMRY1N pxrdb  pxr    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
