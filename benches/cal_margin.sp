@@ -65,7 +65,9 @@ option numdgt=7
 * ngspice lowers trtol to 1 for the whole deck when an XSPICE device is present; 7 (its
 * default) moved cal_margin's margin by 1 mV and took 30 % less time.
 set xtrtol=7
-* reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster
+* reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster. At ff,
+* against reltol 1e-4, xtrtol 1 and a 200 ps cap: the same code in all 21 runs, the margin
+* 0.8-2.3 mV lower (CI time).
 option reltol=1e-3
 stop when time > $&tramp when v(sao) < $&vstop
 save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr)

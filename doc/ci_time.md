@@ -232,3 +232,37 @@ PRE's fall on the second amplifier). The commit after it takes latch_to_pre from
 ps at ff in that run), gives trim 400 ns and standby reltol 2e-4 (7.1 user minutes at ss on
 the first amplifier); rerun alone on that commit's sources with the change (`signoff sim ... --corner C`), standby at ss read wake_bits_wrong 0 (i_standby 1.43 nA) and at ff 357.0 nA with wake 0, and trim at ff m0 -67.4 mV, span 348.6 mV. The whole run of that last commit was not made here.
 
+## cal_margin's tolerances at ff
+
+cal_margin runs with reltol 1e-3, xtrtol 7 and a 400 ps step cap. Under those tolerances the
+replica's precharge pulse at CLK's fall in an evaluation cycle (doc/failures.md, 54) was
+smeared and every run landed on code 2. The table gives the 21 runs at ff (`signoff sim
+signoff/victrip.toml cal_margin --corner ff --samples 20 -j 8`) under the deck's tolerances,
+and the same 21 decks rerun with ngspice alone under reltol 1e-4, xtrtol 1 and a 200 ps cap,
+before and after the repair.
+
+| Sources, run | Tolerances | Codes | Margin |
+|---|---|---|---|
+| commit 70512ef, run pre_ff_mm | the deck's | 2 in 21 runs | 126.8-143.7 mV |
+| the same decks | reltol 1e-4, xtrtol 1, 200 ps | 2 in 13, 3 in 6, no READY by the read in 2 | 133.4-144.9 mV on code 2, 175.6-189.7 on code 3 |
+| commit 697796f, run fix_ff_mm | the deck's | 2 in 21 runs | 128.2-142.7 mV |
+| the same decks | reltol 1e-4, xtrtol 1, 200 ps | 2 in 21 runs | 130.5-143.4 mV |
+
+After the repair the code is the same under both, and each run's margin is 0.8-2.3 mV higher
+under the fine tolerances. The nominal run at ff on commit 697796f's sources, rerun with one
+setting changed at a time (five runs side by side), gave code 2 in 8 cycles each time:
+
+| Tolerances | Margin | User time |
+|---|---|---|
+| reltol 1e-3, xtrtol 7, 400 ps (the deck's) | 136.87 mV | 38 s (alone) |
+| reltol 1e-3, xtrtol 7, 200 ps | 136.53 mV | 48 s |
+| reltol 1e-4, xtrtol 7, 400 ps | 138.52 mV | 66 s |
+| reltol 1e-4, xtrtol 1, 400 ps | 138.06 mV | 100 s |
+| reltol 1e-4, xtrtol 1, 200 ps | 137.86 mV | 120 s |
+| reltol 1e-4, xtrtol 1, 100 ps | 137.72 mV | 134 s |
+
+Halving the step from 200 to 100 ps moves the margin by 0.14 mV at the fine tolerances, so
+those have converged; the deck's read 0.9-1.7 mV lower than them at ff. The deck keeps its
+tolerances: the code does not move, and a margin near the row's ceiling of 150 mV at ff would
+be read up to 2.3 mV low.
+

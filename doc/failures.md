@@ -573,3 +573,34 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    at ss and ff: with steps this unequal every corner lands on code 2 and the margins spread
    over the process (about 35 mV at ss to 140 at ff), which is what design review F9 found
    and what the second amplifier was to mend.
+
+## The replica's precharge in calibration
+
+54. **The replica's precharge pulsed at CLK's fall in every evaluation cycle.** Symptom:
+   bench replica_phase (ctrl's replica drivers and the replica, two trials at code 1, PRE_R
+   and EVAL_R from kit buffers) read PRER at 555 mV at ff, 244 at tt, 199 at fs, 104 at sf
+   and 18 at ss in the low phase of an evaluation cycle, about 0.27 ns after CLK's fall; at
+   ff the replica's RBL fell 41 mV with it (run rp_before, commit 70512ef). cal_margin's
+   tolerances (reltol 1e-3, xtrtol 7) smeared the pulse to 0.05-0.45 V at ff, and all 21 runs
+   there landed on code 2 (run pre_ff_mm). Its 21 decks rerun with reltol 1e-4, xtrtol 1 and
+   a 200 ps cap read pulses of 0.38-0.94 V: 13 runs on code 2 (133.4-144.9 mV), 6 on code 3
+   in 10 cycles (175.6-189.7 mV, over the row's 150) and 2 with no pass by code 4, so no
+   READY before the read (samples 1 and 9, whose replica RBL fell 240-350 mV in each
+   evaluation). Cause: the NAND that makes the replica's precharge took PRE_R through a latch
+   open in the low phase, as the data columns' NAND takes CE. The latch still held the pre
+   cycle's 1 when CLK fell halfway through the evaluation, and pn (two inverters and the NOR
+   after CLK) rose before the latch (one inverter and its own two stages) passed the 0. A
+   data read is latched before CLK falls, so only the replica saw it. Fix: the NAND's second
+   input is PRE_R from a second latch, open in the high phase. It changes only after pn has
+   fallen at CLK's rise and holds through the low phase, so pn rises onto a settled gate. The
+   low-phase latch still drives SAENR and the wordline gate, whose timing is a read's.
+   replica_phase then reads PRER at 0.21-0.41 mV and the RBL droop at most 1.5 mV at the five
+   corners, with PRER's fall and RWLR's rise within 0.5 ps of before (run rp_after). At ff
+   cal_margin lands on code 2 in 8 cycles in all 21 runs under its own tolerances (128.2-142.7
+   mV) and under the fine ones (130.5-143.4 mV; run fix_ff_mm and its decks rerun), and at
+   1.08 and 1.32 V, 0 and 70 C (103.4-136.9 mV; run fix_ff_cross). Not tried: a third input
+   on the replica's NAND, pn through two minimum inverters; it would make the replica's NAND
+   a NAND3 beside the data columns' NAND2, so PRER's fall would no longer be PRE's. With the
+   NAND back on the low-phase latch beside the new one (planted fault
+   replica_pre_low_latch), the pulse is larger still, 834 mV at ff and 518 at tt: the added
+   latch loads the clock lines and opens the low-phase latch later.
