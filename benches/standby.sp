@@ -17,8 +17,8 @@ victrip standby: leakage with CE low and CLK stopped, then a wake-up read
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* reltol 2e-4: 5e-4 stopped at ss at 20.2 us on the second amplifier, 1e-3 on the first (CI time)
-option reltol=2e-4
+* the project's reltol 1e-4: looser ones stopped on collapsed timesteps as a standby began,
+* where the step grows while the gated amplifiers' outputs drift (CI time)
 * ngspice lowers trtol to 1 for the whole deck when an XSPICE device is present; 7 (its
 * default) moved cal_margin's margin by 1 mV and took 30 % less time.
 set xtrtol=7

@@ -266,3 +266,10 @@ those have converged; the deck's read 0.9-1.7 mV lower than them at ff. The deck
 tolerances: the code does not move, and a margin near the row's ceiling of 150 mV at ff would
 be read up to 2.3 mV low.
 
+## standby at the project's reltol
+
+standby ran with reltol 2e-4 (5e-4 had stopped at ss at 20.2 us). In the CI run on a clean
+clone of commit efd934a it stopped at ss at 187.7 ns and at ff at 20.18 us, each as a standby
+began (doc/failures.md, 55). Rerun alone on the same decks, reltol 1e-4 ran both corners
+through in 559 and 557 s of user time, with wake 0 bits and 357.65 nA at ff. It is taken.
+

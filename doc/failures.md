@@ -604,3 +604,18 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    NAND back on the low-phase latch beside the new one (planted fault
    replica_pre_low_latch), the pulse is larger still, 834 mV at ff and 518 at tt: the added
    latch loads the clock lines and opens the low-phase latch later.
+55. **standby stopped on collapsed timesteps at reltol 2e-4.** Symptom: in the CI run on a
+   clean clone of commit efd934a, standby stopped with 'timestep too small' at ss at 187.7 ns
+   (ngspice named node pin_clk) and at ff at 20.18 us, so the wake row at ss and the standby
+   row had no figure. Cause: both stops, and those of the reruns below, fall within 3-21 ns
+   of a standby's start (CLK stopped at 170 ns and 20.18 us), where the step grows towards
+   its 20 ns cap over a stopped circuit while the gated amplifiers' outputs drift (SAO of a
+   column left at its precharged level falls at 50 mV/ns at ss as X rises through the
+   inverter's PMOS with SAEN low); the nodes were read from the whole macro's saved run at
+   ss. Every node is at a rail or moving slowly there; pin_clk sits at 41 nV. The same deck
+   ran through with the replica's new latch removed, so the stop turns on the last digits of
+   the step sequence: with reltol 2e-4 and vntol 1e-5, ss stopped at 20.196 us and ff at 173.4
+   ns instead. Fix: the bench takes the project's reltol 1e-4, with which ss and ff both ran
+   the whole 40 us (ss 559 s, ff 557 s of user time alone): wake 0 bits at both, 1.44 nA at
+   ss and 357.65 nA at ff (runs full_ss_r1e4, full_ff_r1e4). To 200 ns at ss, reltol 1e-3,
+   a 5 ns step cap, abstol 1e-10 and xtrtol 1 each ran through too; itl4 100 did not.
