@@ -9,14 +9,15 @@ victrip design review
 --------
 
 This table keeps every fault that a review of victrip found, with the failing case, its
-severity, the fix in the design (or the reason for none) and the bench or test that shows
-it closed. R1-R12 come from the review of the plan (victrip plan: design review), case 1 of
-the second review of the plan, F1-F8 from the review of the first cut, which read its
-netlists and the waveforms of a CI run of commit 6dbc885, and F9-F16 from the review of the
-built specification on commit d8a1e79. F10, F14, F15 and F16 are measured on the second
-amplifier and stay open for the issue that follows it. Section 3 holds the review of the
-second amplifier's plan (A1-A9). A figure names the run that made it. A finding whose
-figure is not met yet also stands in signoff/pending with its best figure.
+severity, the fix in the design (or the reason for none) and the bench or test that shows it
+closed. R1-R12 come from the review of the plan (victrip plan: design review), case 1 of the
+second review of the plan, F1-F8 from the review of the first cut, which read its netlists
+and the waveforms of a CI run of commit 6dbc885, F9-F16 from the review of the built
+specification on commit d8a1e79, and F20 from a review of commit 43e052a. F10, F14, F15 and
+F16 are measured on the second amplifier and stay open for the issue that follows it.
+Section 3 holds the review of the second amplifier's plan (A1-A9). A figure names the run
+that made it. A finding whose figure is not met yet also stands in signoff/pending with its
+best figure.
 
 Every figure in rows R1-F8 is from the CI run (.ci/run) on a clean clone of commit 544c249,
 2026-12-25, on the drawn column's extraction in every bench that holds it, unless the row
@@ -183,6 +184,11 @@ less than its margin.
      - high
      - open: set-up and hold of A, CE, WE and D characterised on the second amplifier and held as project rows, in the issue that follows
      - open
+   * - F20
+     - Replica precharge pulsed at CLK's fall in evaluation cycles (PRER 555 mV at ff); ff samples then calibrated to code 3 (189.7 mV)
+     - high
+     - replica NAND fed from a high-phase latch of PRE_R
+     - ``replica_phase`` prer_eval_max_mv 0.21-0.41 mV (CI run, commit bbbed2d)
 
 3. Review of the second amplifier
 ---------------------------------

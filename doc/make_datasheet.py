@@ -36,7 +36,7 @@ PROJECT = HERE.parent
 # The drawn column's extraction replaces its schematic in these; every other block is schematic.
 EXTRACTED = ("trim", "sa_startup", "cal_margin", "mats", "read_access", "read_energy", "standby",
              "drift")
-SCHEMATIC = ("bitcell", "decoder", "sa_loop")
+SCHEMATIC = ("bitcell", "decoder", "sa_loop", "replica_phase")
 SOURCE = {
     **{b: "extracted column" for b in EXTRACTED},
     **{b: "schematic" for b in SCHEMATIC},

@@ -34,56 +34,60 @@ is measured at the specification's corners, and the misses are listed in signoff
 
 ## Results
 
-Every figure below is from the CI run (.ci/run) on a clean clone of commit 6a78db5 on
-2026-12-25 (branch amp2, the second amplifier), on the drawn column's extraction in every
-bench that holds it, and from the model's records in doc/records (make model and make
-model-access on the same sources). signoff/column.toml gave SIGNOFF PASS. signoff/victrip.toml
-did not close in that run: three runs stopped on ngspice's 'timestep too small' (standby at
-ss, read_access at ff) or ran out of trip ramp (trim at ff), so the rows wake at ss,
-latch_to_pre and trim_m0 at ff had no figure there. The commit after it takes latch_to_pre
-from mats (0 runs lost there: 244.8 ps at ff), gives trim's ramp 400 ns and standby reltol
-2e-4; those three benches were rerun alone at those corners, not the whole run (doc/ci_time.md
-says what they gave). The run took 180.0 core-minutes of user time beside
-other simulations; the run of commit cf14a0e, alone on the machine, took 155.7.
-doc/datasheet.md is still the first amplifier's edition (signoff/pending, datasheet).
+Every figure below is from the CI run (.ci/run) on a clean clone of commit bbbed2d on
+2026-12-26, alone on the machine, on the drawn column's extraction in every bench that holds
+it; doc/records holds the model's records of make model and make model-access on commit
+6a78db5. signoff/column.toml gave SIGNOFF PASS and signoff/victrip.toml SIGNOFF OPEN, every
+miss listed in signoff/pending; 127 passed, 0 failed. The run took 44.6 minutes on 8 cores and
+287.3 core-minutes of user time, over the 200 that CI is budgeted (doc/ci_time.md,
+signoff/pending). doc/datasheet.md and its plots are generated from this run (`make
+datasheet`).
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
 | Read access into 10 fF | <= 5 ns | 3.66 ns (ss 0 C 3.20) | ss 70 C | met |
 | MATS+ bits wrong after calibration (512) | 0 | 0 at all five corners; address hop 0; reads after an idle cycle 0 | all | met |
-| Calibrated margin | 30-150 mV | tt 100.1, ss 40.1, ff 136.9, sf 55.0, fs 113.8 mV (nominal) | ss, ff | met |
-| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 33.1-143.7 mV over 100 samples (ss 33.1-51.1, ff 126.8-143.7) | ss, ff | met |
-| Read energy per word | <= 2 pJ | 2.52 pJ (sense amplifiers 1.41, ctrl 0.99, decoder 0.07, CLK driver 0.05) | tt | missed after three attempts on the second amplifier, pending |
-| Standby current, macro supply | <= 500 nA | 357.0 nA (array 117, sense amplifiers 76, decoder and drivers 56, ctrl 107) | ff | met |
-| Calibration done | <= 24 cycles | 8 cycles (code 2), CAL_FAIL 0, every run | all | met |
+| Calibrated margin | 30-150 mV | tt 100.1, ss 39.4, ff 136.9, sf 55.2, fs 114.6 mV (nominal) | ss, ff | met |
+| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 31.7-142.7 mV over 100 samples (ss 31.7-44.2, ff 128.2-142.7) | ss, ff | met |
+| Read energy per word | <= 2 pJ | 2.53 pJ (sense amplifiers 1.41, ctrl 0.99, decoder 0.07, CLK driver 0.05) | tt | missed after three attempts on the second amplifier, pending |
+| Standby current, macro supply | <= 500 nA | 357.7 nA (array 117, sense amplifiers 76, decoder and drivers 56, ctrl 108) | ff | met |
+| Calibration done | <= 24 cycles | 8 cycles (code 2), CAL_FAIL 0, in every run that calibrates | all | met |
 | Trim span | >= 280 mV | 283.7 mV | tt | met |
 | Precharge loop phase margin | >= 45 deg | 89.2-90.9 deg | - | met |
-| Precharge start-up residual | 0-5 mV | tt 0.45, ss 1.21, ff 0.18, sf 0.94, fs 1.03 mV | ss | met |
+| Precharge start-up residual | 0-5 mV | tt 0.44, ss 1.21, ff 0.18, sf 0.94, fs 1.03 mV | ss | met |
 | Calibration-logic bench / reset test | 0 / 0 | 0 failures / 0 unknown outputs (Icarus) | - | met |
 | Model access against the transistors | <= 15 % | 0-0.19 % over the five corners | tt | met |
 | Flow: routing and antenna violations | 0 | 0 | - | met |
-| Flow: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.113 ns | fast | met |
-| Read energy (stretch) | <= 1 pJ | 2.52 pJ | tt | stretch, missed |
+| Flow: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.128 ns | fast | met |
+| Read energy (stretch) | <= 1 pJ | 2.53 pJ | tt | stretch, missed |
 | Read-error probability (stretch, model) | <= 1e-6 | 5.6e-99 | sf | stretch, met |
 
 The calibrated code, at every corner and mismatch sample (cal_margin, 21 runs a corner): code
-2 in all 105 runs. The first step of the trim is 98-136 mV over the corners, so the replica
-passes at code 1 at every corner and the margins spread with the process (about 40 mV at ss
-to 137 at ff); the calibration still decides nothing (design review, F9, open).
+2 in 8 cycles in all 105 runs, and in mats, read_access, read_energy, standby and drift. At ff
+the 21 decks rerun with reltol 1e-4, xtrtol 1 and a 200 ps cap land on code 2 too, at
+130.5-143.4 mV (doc/ci_time.md, cal_margin's tolerances at ff), and cal_margin at ff at 1.08
+and 1.32 V, 0 and 70 C lands on code 2 at 103.4-136.9 mV (`signoff sim ... cal_margin --corner
+ff --at vdd=1.08,1.32 --at temp=0,70` on the same sources, outside CI). The first step of the
+trim is 98-136 mV over the corners, so the replica passes at code 1 at every corner and the
+margins spread with the process; the calibration still decides nothing (design review, F9,
+open). Each corner's 20 samples give a mean less three sigma of 29.4 mV at ss, under the
+row's 30, and a mean plus three sigma of 146.5 mV at ff.
 
-Project rows: hop and after_idle 0 bits at all five corners, pre_to_rwl 85.3 ps at ss 70 C
-(77.9 at 0 C; at most 150), q_false 0.61-1.12 mV (at most 120), trim_m0 -77 (tt) to -158 mV
-(ss) at tt, ss, sf and fs (ff: no figure in that run), trim_step_min 14.5 mV and
-trim_step_max 110.5 mV at tt (25-60 mV: missed, pending), drift 0 bits at all five corners
-(margin after the supply step -2.5 mV at ss to 125.1 at ff: the read of 1 still reads right,
-since RBL rises after PRE's fall), cal_saturate 20 cycles, and the logic bench on the flow's
-final netlist 0 failures and 0 unknown outputs. Three of the four planted faults are caught:
-the amplifier's inverter pull-up drawn at L = 7 um (the model's access), CAL_FAIL dropped in
-the logic, and an RBL contact dropped in the drawn column (LVS). The fourth, the replica's RBL
-wire load dropped, no longer moves the calibrated code and stands in signoff/pending as a
-listed miss. signoff/column.toml gives SIGNOFF PASS on the redrawn amplifier; its stretch row,
-the resolve time, is 1.22 ns at ss against 0.7 (2.09 before). Two drawn columns side by side
-give 0.088 fF between their RBLs (`make rbl_coupling`).
+Project rows: hop and after_idle 0 bits at all five corners, pre_to_rwl 85.4 ps at ss 70 C
+(78.0 at 0 C; at most 150), latch_to_pre 244.6 ps at ff (at least 50), q_false 0.61-1.12 mV
+(at most 120), trim_m0 -67.9 (ff) to -157.1 mV (ss), trim_step_min 14.5 mV and trim_step_max
+110.5 mV at tt (25-60 mV: missed, pending), replica_pre_quiet 0.21-0.41 mV (the replica's PRE
+in the low phase of an evaluation cycle, at most 50), drift 0 bits at all five corners (margin
+after the supply step -2.5 mV at ss to 125.2 at ff: the read of 1 still reads right, since RBL
+rises after PRE's fall), cal_saturate 20 cycles, and the logic bench on the flow's final
+netlist 0 failures and 0 unknown outputs. Four of the five planted faults are caught: the
+amplifier's inverter pull-up drawn at L = 7 um (the model's access), the replica's precharge
+NAND fed from the low-phase latch of PRE_R (replica_pre_quiet), CAL_FAIL dropped in the logic,
+and an RBL contact dropped in the drawn column (LVS). The fifth, the replica's RBL wire load
+dropped, does not move the calibrated code and stands in signoff/pending as a listed miss.
+signoff/column.toml gives SIGNOFF PASS on the redrawn amplifier; its stretch row, the resolve
+time, is 1.11 ns at ss against 0.7. Two drawn columns side by side give 0.088 fF between their
+RBLs (`make rbl_coupling`).
 
 ## Set up and run
 
@@ -94,10 +98,11 @@ make test    # what CI runs: build, pytest, the logic bench, signoff run, the pe
 
 Both work from a clean clone: each target first builds what it simulates (the leaf cells'
 netlists, the stimulus and the drawn column). `make typ` simulates the whole macro as
-transistors over 107 clock cycles, which took 17.7 minutes (16.8 of user time) on a fresh clone of commit 6a78db5 with nothing
-shown; it then prints the calibration's outcome and every word read beside the word expected.
-`make test` took about 25 minutes on 8 cores and 155.7 core-minutes of user time (the CI run of
-commit cf14a0e).
+transistors over 107 clock cycles, with nothing shown until the run ends; it then prints the
+calibration's outcome and every word read beside the word expected. On a fresh clone of
+commit efd934a, with a CI run beside it on the machine, it took 27.4 minutes (24.2 of user
+time) and read 0 of 656 bits wrong. `make test` took 44.6 minutes on 8 cores and 287.3
+core-minutes of user time (the CI run of commit bbbed2d, alone on the machine).
 The measurement scripts need numpy; `make model`, `make model-access` and `make datasheet`
 also need scipy and matplotlib. `.ci/run` installs them into build/venv: put build/venv/bin
 first on PATH to use them from make.

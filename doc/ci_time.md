@@ -273,3 +273,24 @@ clone of commit efd934a it stopped at ss at 187.7 ns and at ff at 20.18 us, each
 began (doc/failures.md, 55). Rerun alone on the same decks, reltol 1e-4 ran both corners
 through in 559 and 557 s of user time, with wake 0 bits and 357.65 nA at ff. It is taken.
 
+## The whole run after the replica's repair
+
+The CI run (.ci/run) on a clean clone of commit bbbed2d, alone on the machine, was green (127
+passed, 0 failed) and took 44.6 minutes on 8 cores and 287.3 core-minutes of user time, as the
+run printed: 44 % over the budget of 200. The run of commit efd934a before it, beside a `make
+typ` on a fresh clone, took 246.3 core-minutes in 38.2 minutes, with its two standby runs
+stopped early. The time from each run's start to the last write of its log, summed by bench
+in the run of commit bbbed2d (one thread a run, the machine full): mats 7462 s over 5 runs,
+cal_margin 4505 over 105, standby 1306 over 2, read_access 995 over 2, trim 584 over 5,
+drift 516 over 5, read_energy 238, sa_startup 191 over 5, replica_phase 136 over 5, sa_loop
+106 over 5, cal_cosim 41 over 5.
+
+The repair adds replica_phase and its planted fault, about 4.5 core-minutes. standby at
+reltol 1e-4 took 9.3 user minutes a corner alone, against 7.1 at ss at 2e-4 on the first
+amplifier. The rest is the machine: mats at tt
+took 22.1 user minutes on commit 70512ef (the circuit before the repair) and 22.4 on commit
+bbbed2d's sources, run side by side alone (`signoff sim signoff/victrip.toml mats --corner
+tt`), against 16.8 for `make typ` on commit 6a78db5 on 2026-12-25, and 23-26 minutes a run
+inside the whole run. No lever was measured in this round; the overrun stands in
+signoff/pending (ci_time).
+
