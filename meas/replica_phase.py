@@ -41,20 +41,17 @@ def figures(w, vdd):
     """{name: value} of the figures above, from the waveforms of one run."""
     half = vdd / 2
     cycles = eval_cycles(w, vdd)
-    prer_max = droop = fall = rise = None
+    per_cycle = []
     for t_rise, t_fall, t_next in cycles:
         _, high = wv.maximum(w, "prer", t_fall, t_next)
         _, low = wv.minimum(w, "xrep.rbl", t_fall, t_next)
-        drop = wv.value_at(w, "xrep.rbl", t_fall) - low
-        t_prer = wv.cross(w, "prer", half, "fall", t_rise, t_fall)
-        t_rwlr = wv.cross(w, "rwlr", half, "rise", t_rise, t_fall)
-        prer_max = high if prer_max is None else max(prer_max, high)
-        droop = drop if droop is None else max(droop, drop)
-        fall = t_prer - t_rise if fall is None else max(fall, t_prer - t_rise)
-        rise = t_rwlr - t_rise if rise is None else max(rise, t_rwlr - t_rise)
-    return {"prer_eval_max_mv": prer_max * 1e3, "rep_droop_mv": droop * 1e3,
-            "prer_fall_ps": fall * 1e12, "rwlr_rise_ps": rise * 1e12, "eval_cycles": len(cycles)}
-
+        per_cycle.append((high * 1e3,
+                          (wv.value_at(w, "xrep.rbl", t_fall) - low) * 1e3,
+                          (wv.cross(w, "prer", half, "fall", t_rise, t_fall) - t_rise) * 1e12,
+                          (wv.cross(w, "rwlr", half, "rise", t_rise, t_fall) - t_rise) * 1e12))
+    worst = [max(column) for column in zip(*per_cycle)]
+    names = ("prer_eval_max_mv", "rep_droop_mv", "prer_fall_ps", "rwlr_rise_ps")
+    return {**dict(zip(names, worst)), "eval_cycles": len(cycles)}
 
 def measure(folder, vdd):
     for name, value in figures(wv.read(Path(folder) / "replica_phase.txt"), vdd).items():

@@ -142,10 +142,10 @@ XMLBN  LEB    LE     VSS    VSS  sg13_lv_nmos  w=0.4u   l=0.13u
 * The replica's precharge falls on the edge that ends its pre cycle through the same NOR and
 * NAND as PRE. The NAND's gate prer_h is PRE_R latched in the high phase: it changes only
 * after pn has fallen at CLK's rise and holds through the low phase, so pn's rise at CLK's
-* fall meets a settled gate. A low-phase latch released its 1 after pn had risen and PRER
-* pulsed in every evaluation cycle. prer_l, latched in the low phase like CE, holds SAENR and
-* the wordline gate from the precharge into the evaluation; the wordline rises on the edge
-* through a wl_driver and stays up while EVAL_R is high.
+* fall meets a settled gate. A low-phase latch here would release its 1 after pn has risen,
+* and PRER would pulse in every evaluation cycle. prer_l, latched in the low phase like CE,
+* holds SAENR and the wordline gate from the precharge into the evaluation; the wordline
+* rises on the edge through a wl_driver and stays up while EVAL_R is high.
 XLPH   PRE_R  clkp   clkb   prer_h VDD VSS dlat          $ open while CLK is high
 XLPR   PRE_R  clkb   clkp   prer_l VDD VSS dlat          $ open while CLK is low
 XPXR   pxr    pn     prer_h VDD  VSS  sg13g2_nand2_2
