@@ -45,12 +45,11 @@ CSAO SAO 0 2f                                      $ an output latch's input
 CPRE PRE 0 120f
 CPREB PREB 0 165f
 
-* ---- trip ramp: 65 nA, about 1.1-1.3 mV/ns into the drawn column's 52-62 fF at codes
-* 2-4, from tramp (half a period after the read edge, where the macro's output latch closes)
-ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
-* the run stops once SAO has fallen through 40 % of VDD on the ramp
-.csparam tramp={tramp}
-.csparam vstop={0.4*vdd}
+* ---- trip point: from ttrip (half a period after the read edge, where the macro's output
+* latch closes) the servo sweeps RBL down to the static switching threshold of the data
+* column's inverter, X = RBL (benches/trip_servo.sp)
+.include benches/trip_servo.sp
+XSERVO xcol.rbl xcol.xsa_x trip_servo ton={ttrip}
 
 * ---- analysis
 * read at edge 13 (calibrations up to code 4; the planted replica fault lands on code 4 at
@@ -69,9 +68,8 @@ set xtrtol=7
 * against reltol 1e-4, xtrtol 1 and a 200 ps cap: the same code in all 21 runs, the margin
 * 0.8-2.3 mV lower (CI time).
 option reltol=1e-3
-stop when time > $&tramp when v(sao) < $&vstop
-save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr)
+save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr) v(xcol.xsa_x)
 run
-wrdata cal_margin.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr)
+wrdata cal_margin.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr) v(xcol.xsa_x)
 .endc
 .end

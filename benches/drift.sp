@@ -9,7 +9,7 @@ victrip drift: calibrate at 1.1 vdd, step the supply to 0.9 vdd, read a 0 and a 
 .include spice/decoder.sp
 .include spice/victrip_cal.sp
 * stimulus: edge 21 reads word 1 (a stored 0), edge 22 word 0 (a stored 1); CLK then stays
-* high for the trip ramp
+* high for the trip servo
 .include build/stim/drift.sp
 
 * ---- supply: 1.1 vdd until 165 ns (READY by then), 0.9 vdd from 185 ns
@@ -45,11 +45,10 @@ CSAO SAO 0 2f                                      $ an output latch's input
 CPRE PRE 0 120f                                    $ the other 15 columns' amplifiers, as cal_margin
 CPREB PREB 0 165f
 
-* ---- trip ramp: 65 nA from tramp, half a period after the second read's edge
-ITRIP xcol.rbl 0 PWL(0 0 {tramp} 0 {tramp+0.1e-9} 65n)
-.csparam tramp={tramp}
-.csparam vstop={0.36*vdd}
-
+* ---- trip point: the servo from ttrip, half a period after the second read's edge, to the
+* static switching threshold of the data column's inverter (benches/trip_servo.sp)
+.include benches/trip_servo.sp
+XSERVO xcol.rbl xcol.xsa_x trip_servo ton={ttrip}
 * ---- analysis
 .tran 100p {tstop} uic
 .control
@@ -59,9 +58,8 @@ option numdgt=7
 set xtrtol=7
 * reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster
 option reltol=1e-3
-stop when time > $&tramp when v(sao) < $&vstop
-save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd)
+save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd) v(xcol.xsa_x)
 run
-wrdata drift.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd)
+wrdata drift.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd) v(xcol.xsa_x)
 .endc
 .end

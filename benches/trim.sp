@@ -11,7 +11,7 @@ VBENCH vbench 0  {vdd}                              $ the bench's own logic supp
 * ---- stimulus: 100 MHz CLK, 100 ps edges, held high after edge 5 (45 ns)
 * edge 3 (25 ns) is a write cycle: PRE falls, no wordline, the level is read
 * edge 4 (35 ns) reads the stored 0 of word 0: resolve time
-* edge 5 (45 ns) is a write cycle and CLK stays high: PRE off, SAEN on, the trip ramp
+* edge 5 (45 ns) is a write cycle and CLK stays high: PRE off, SAEN on, the trip ramps and servo
 VCLKS  clks   0  PWL(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0 14.95n 0 15.05n {vdd} 19.95n {vdd}
 +                 20.05n 0 24.95n 0 25.05n {vdd} 29.95n {vdd} 30.05n 0 34.95n 0 35.05n {vdd}
 +                 39.95n {vdd} 40.05n 0 44.95n 0 45.05n {vdd})
@@ -27,7 +27,7 @@ XPH    CLK CE WE READY 0 0 ga gab gd gdb PRE PREB SAEN ENR ENW WEN LE LEB
 XWL    VDD ENR RWL0 VDD 0 wl_driver                 $ word 0's wordline across the columns
 CRWL   RWL0 0 6f                                    $ 7 more columns' read-access gates and wire
 
-* ---- columns: codes 0..7 and a second code 3 for the slow trip ramp
+* ---- columns: codes 0..7 and a second code 3 for the trip servo
 * each the drawn column's extraction, with its own RBL wiring
 * cells 1..15 store 1 (write port held open on WBL = VDD, WBLB = 0); cell 0 stores 0 (.ic)
 VSA0   vsa0  0  {vdd}                              $ amplifier's own supply branch
@@ -92,8 +92,9 @@ CL5    rl5 0 30f
 XL6    rl6 sl6 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
 CL6    rl6 0 30f
 
-* ---- trip ramp: RBL sinks from 48 ns, about 2 mV/ns on codes 0..7 and 1 mV/ns on the second
-* code 3 (130 and 65 nA into the drawn column's 57 fF at code 3; cal_margin's rate), to 400 ns
+* ---- trip point: codes 0..7 ramped from 48 ns at about 2 mV/ns (130 nA into the drawn
+* column's 57 fF at code 3), where SAO falls; the second code 3 swept by the servo to its
+* static switching threshold, X = RBL (benches/trip_servo.sp)
 IR0    xc0.rbl 0 PWL(0 0 48n 0 48.1n 130n)
 IR1    xc1.rbl 0 PWL(0 0 48n 0 48.1n 130n)
 IR2    xc2.rbl 0 PWL(0 0 48n 0 48.1n 130n)
@@ -102,8 +103,8 @@ IR4    xc4.rbl 0 PWL(0 0 48n 0 48.1n 130n)
 IR5    xc5.rbl 0 PWL(0 0 48n 0 48.1n 130n)
 IR6    xc6.rbl 0 PWL(0 0 48n 0 48.1n 130n)
 IR7    xc7.rbl 0 PWL(0 0 48n 0 48.1n 130n)
-IR8    xc8.rbl 0 PWL(0 0 48n 0 48.1n 65n)
-
+.include benches/trip_servo.sp
+XSERVO xc8.rbl xc8.xsa_x trip_servo ton=48n
 * ---- word 0 stores 0 in every column
 .ic v(xc0.xc0_q)=0 v(xc0.xc0_qb)={vdd} v(xc1.xc0_q)=0 v(xc1.xc0_qb)={vdd} v(xc2.xc0_q)=0 v(xc2.xc0_qb)={vdd}
 .ic v(xc3.xc0_q)=0 v(xc3.xc0_qb)={vdd} v(xc4.xc0_q)=0 v(xc4.xc0_qb)={vdd} v(xc5.xc0_q)=0 v(xc5.xc0_qb)={vdd}
@@ -117,8 +118,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 option reltol=1e-3
-save v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8)
+save v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8) v(xc8.xsa_x)
 run
-wrdata trim.txt v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8)
+wrdata trim.txt v(clk) v(pre) v(preb) v(saen) v(rwl0) v(xc0.rbl) v(sao0) i(vsa0) v(xc1.rbl) v(sao1) i(vsa1) v(xc2.rbl) v(sao2) i(vsa2) v(xc3.rbl) v(sao3) i(vsa3) v(xc4.rbl) v(sao4) i(vsa4) v(xc5.rbl) v(sao5) i(vsa5) v(xc6.rbl) v(sao6) i(vsa6) v(xc7.rbl) v(sao7) i(vsa7) v(xc8.rbl) v(sao8) i(vsa8) v(xc8.xsa_x)
 .endc
 .end

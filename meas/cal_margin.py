@@ -8,8 +8,9 @@ that column's amplifier. The level is the lowest V(RBL) from PRE's fall through 
 (precharge off, transfer gate open) until the output latch closes at CLK's fall, half a
 period after the read edge (the bench holds CLK high, so that is where the macro's latch would
 close). injection_mv = V(RBL) at PRE's half-VDD fall minus that level: what a level taken while
-PRE is still falling would overstate. V_trip = V(RBL) when SAO falls through half VDD under the
-slow ramp that starts once the window has closed. Also cal_cycles, code and cal_fail, read
+PRE is still falling would overstate. V_trip is the static switching threshold of the column's
+inverter: the RBL level at which X equals RBL in the read state, where the bench's servo
+(benches/trip_servo.sp) comes to rest once the window has closed. Also cal_cycles, code and cal_fail, read
 when READY rises (the bench names its code pins t0..t2), and pre_to_rwl_ps.
 """
 
@@ -28,10 +29,29 @@ def read_level(w, vdd, t_edge, t_close, rbl="xcol.rbl", pre="pre"):
     return level, wv.value_at(w, rbl, t_half) - level, t_off
 
 
-def trip_point(w, vdd, t_ramp, sao="sao", rbl="xcol.rbl"):
-    """V_trip: V(rbl) where sao falls through half VDD on the ramp that starts at t_ramp."""
-    t_flip = wv.cross(w, sao, vdd / 2, "fall", t_ramp)
-    return wv.value_at(w, rbl, t_flip)
+# The servo has settled when X is within SETTLED_X of RBL (the inverter's gain there is about
+# 200, so RBL is then within 0.01 mV of the point) and RBL has moved less than SETTLED_RBL over
+# the last SETTLE_SPAN of the run.
+SETTLED_X = 2e-3
+SETTLED_RBL = 0.1e-3
+SETTLE_SPAN = 20e-9
+
+
+def trip_point(w, vdd, t_on, sao="sao", rbl="xcol.rbl", x="xcol.xsa_x"):
+    """V_trip: the static switching threshold, V(rbl) where the servo that starts at t_on comes
+    to rest with X equal to RBL; an error if it has not settled or SAO has flipped on the way."""
+    t_end = w.time[-1]
+    if t_end - t_on < 2 * SETTLE_SPAN:
+        raise wv.MeasureError(f"the run ends {(t_end - t_on) * 1e9:.1f} ns after the servo starts")
+    _, low = wv.minimum(w, sao, t_on, t_end)
+    if low < vdd / 2:
+        raise wv.MeasureError(f"{sao} fell to {low:.3f} V while {rbl} was swept: the servo passed the trip point")
+    v_end = wv.value_at(w, rbl, t_end)
+    if abs(wv.value_at(w, x, t_end) - v_end) > SETTLED_X:
+        raise wv.MeasureError(f"X is {1e3 * (wv.value_at(w, x, t_end) - v_end):.2f} mV from {rbl} at the end: the servo has not settled")
+    if abs(wv.value_at(w, rbl, t_end - SETTLE_SPAN) - v_end) > SETTLED_RBL:
+        raise wv.MeasureError(f"{rbl} still moves at the end of the servo")
+    return v_end
 
 
 def calibration_figures(cycles, code, fail):

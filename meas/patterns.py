@@ -34,8 +34,13 @@ CAL_CYCLES_SEEN = 10                      # slowest seen: code 3, on the schemat
 FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
 FIRST_ACCESS_MARGIN = 4 + 2 * 4 + 1       # READY after edge 4 + 2 code, up to code 4
-TRIP_RAMP_TIME = 320e-9  # cal_margin, drift: time after the read for the trip-point ramp (runs stop at the trip)
-TRIP_RAMP_START = PERIOD / 2  # ... which starts where the output latch closes
+TRIP_START = PERIOD / 2           # cal_margin, drift: the trip-point servo starts where the output latch closes ...
+TRIP_SERVO_TIME = 345e-9       # ... and sweeps RBL to the static trip point and rests there (see below)
+TRIP_TIME = TRIP_START + TRIP_SERVO_TIME  # their runs' time after the read's edge
+# cal_margin's run ends at 485 ns. Ended at 490.0 ns, 1225 steps of its 400 ps cap, ngspice
+# stopped every run at that end time on a last step of 5e-22 s (trouble with node
+# vbench#branch, a DC source), with the record complete; the same deck ended at 489.9 ns and
+# 485 ns runs through (runs endt): a rounding of the simulator's last step, not the circuit.
 STANDBY_EDGES = 2000   # standby: 20 us stopped; at ff 70 C the read bit lines leak down at 90 mV/us for about 5 us
 WORDS, BITS = 16, 16
 
@@ -142,14 +147,14 @@ def program(bench):
         return Program(ops, standby=[(first_stop, wake), (wake, wake + STANDBY_EDGES + 1)])
     if bench == "cal_margin":
         # calibrate, then one read of the data column's word 0 (a stored 1); CLK then stays high,
-        # so PRE stays off and the wordline and SAEN stay on while the trip point is ramped
-        return Program([r(0x0, 0x0001, "margin")], first=FIRST_ACCESS_MARGIN, stop_after=TRIP_RAMP_TIME,
+        # so PRE stays off and the wordline and SAEN stay on while the trip point is swept
+        return Program([r(0x0, 0x0001, "margin")], first=FIRST_ACCESS_MARGIN, stop_after=TRIP_TIME,
                        hold_high=True)
     if bench == "drift":
         # calibrate at 1.1 vdd, the supply steps to 0.9 vdd (the deck), then a read of the data
-        # column's word 1 (a stored 0) and of word 0 (a stored 1), held high for the trip ramp
+        # column's word 1 (a stored 0) and of word 0 (a stored 1), held high for the trip servo
         return Program([r(0x1, 0x0000, "drift"), r(0x0, 0x0001, "drift")], first=FIRST_ACCESS_ANY,
-                       stop_after=TRIP_RAMP_TIME, hold_high=True)
+                       stop_after=TRIP_TIME, hold_high=True)
     return Program(PROGRAMS[bench]())
 
 
@@ -218,7 +223,7 @@ def stimulus(bench):
                          f"v(xtop.xarr.xcol{b}.xc{a}_qb)={0 if bit else '{vdd}'}")
     lines.append(f".param tstop={prog.stop:.9e}")
     if bench in ("cal_margin", "drift"):
-        lines.append(f".param tramp={edge(prog.last_edge) + TRIP_RAMP_START:.9e}")
+        lines.append(f".param ttrip={edge(prog.last_edge) + TRIP_START:.9e}")
     return "\n".join(lines) + "\n"
 
 

@@ -5,8 +5,9 @@
 
 Level of a code: the lowest V(RBL) from PRE's fall through 10 % of VDD at the third CLK edge
 until CLK falls (the output latch closes), as the margin reads it. Injection: V(RBL) at PRE's
-half-VDD fall minus that level. V_trip: V(RBL) when SAO falls through half VDD under the slow
-ramp (column 8, code 3 at 1 mV/ns); column 3 gives the 2 mV/ns figure beside it.
+half-VDD fall minus that level. V_trip: the static switching threshold of the inverter, where
+the servo on column 8 (code 3) comes to rest with X equal to RBL; column 3 gives beside it the
+RBL at which SAO falls on a 2 mV/ns ramp.
 """
 
 import sys
@@ -20,11 +21,11 @@ import waves as w  # noqa: E402
 
 # ---- bench layout
 CODES = 8              # columns 0..7 hold codes 0..7
-SLOW = 8               # column 8: code 3 again, ramped at half the rate
-FAST = 3               # its twin at the full rate
+SERVO = 8              # column 8: code 3 again, swept by the trip servo
+RAMPED = 3             # its twin on the 2 mV/ns ramp
 LEVEL_EDGE = 2         # third CLK edge: PRE falls, no wordline
 READ_EDGE = 3          # fourth: word 0 (a stored 0) is read
-RAMP_EDGE = 4          # fifth: CLK stays high, the trip ramp follows
+RAMP_EDGE = 4          # fifth: CLK stays high, the trip ramps and the servo follow
 RESOLVE_FLOOR = 0.02   # resolve time only where the level is this far above V_trip
 
 
@@ -57,12 +58,19 @@ def pre_current(waves, k, t_half):
     return -w.average(waves, f"i(vsa{k})", t_half - 1.1e-9, t_half - 0.1e-9)
 
 
-def trip(waves, vdd, rises, k):
+def trip(waves, vdd, rises):
+    """The static trip point: V(RBL) of column SERVO where its servo comes to rest."""
+    return cal_margin.trip_point(waves, vdd, rises[RAMP_EDGE] + 1e-9, sao=f"sao{SERVO}",
+                                 rbl=f"xc{SERVO}.rbl", x=f"xc{SERVO}.xsa_x")
+
+
+def ramp_trip(waves, vdd, rises, k):
     """V(RBL) of column k when its SAO falls through half VDD during the ramp."""
     t_start = rises[RAMP_EDGE] + 1e-9
     if w.bit_at(waves, f"sao{k}", t_start, vdd) != 1:
         raise w.MeasureError(f"column {k}: SAO not high when the trip ramp starts")
-    return cal_margin.trip_point(waves, vdd, t_start, sao=f"sao{k}", rbl=f"xc{k}.rbl")
+    t_flip = w.cross(waves, f"sao{k}", vdd / 2, "fall", after=t_start)
+    return w.value_at(waves, f"xc{k}.rbl", t_flip)
 
 
 def resolve(waves, vdd, rises, k):
@@ -81,8 +89,8 @@ def measure(folder, vdd):
     pairs, timing = levels(waves, vdd, rises)
     level = np.array([p[0] for p in pairs])
     inject = np.array([p[1] for p in pairs])
-    v_trip = trip(waves, vdd, rises, SLOW)
-    v_trip_fast = trip(waves, vdd, rises, FAST)
+    v_trip = trip(waves, vdd, rises)
+    v_trip_ramp = ramp_trip(waves, vdd, rises, RAMPED)
     i_pre = [pre_current(waves, k, timing["t_half"]) for k in range(CODES)]
     steps = np.diff(level[:CODES])
     times = {k: resolve(waves, vdd, rises, k) for k in range(CODES) if level[k] - v_trip >= RESOLVE_FLOOR}
@@ -93,8 +101,8 @@ def measure(folder, vdd):
     fig("step_max_mv", 1e3 * steps.max())
     fig("m0_mv", 1e3 * (level[0] - v_trip))
     fig("vtrip_mv", 1e3 * v_trip)
-    fig("vtrip_fast_ramp_mv", 1e3 * v_trip_fast)
-    fig("vtrip_ramp_shift_mv", 1e3 * abs(v_trip_fast - v_trip))
+    fig("vtrip_ramp_mv", 1e3 * v_trip_ramp)
+    fig("vtrip_ramp_lag_mv", 1e3 * (v_trip - v_trip_ramp))
     fig("inject_max_mv", 1e3 * inject[:CODES].max())
     fig("pre_width_ns", 1e9 * timing["width"])
     fig("pre_fall_ps", 1e12 * timing["fall"])

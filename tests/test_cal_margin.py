@@ -2,7 +2,8 @@
 # test_cal_margin.py    Tests of the read-1 level measurement
 # ------------------------------------------------------------------------------------------
 """meas/cal_margin.py's read level on known waveforms (tests/cases/margin_*.txt, written by
-tests/cases/make_wave_cases.py), and waves.minimum in both orders."""
+tests/cases/make_wave_cases.py), waves.minimum in both orders, and the static trip point
+read where the trip servo comes to rest, on waveforms built here."""
 
 import sys
 from pathlib import Path
@@ -61,3 +62,46 @@ def test_minimum_counts_the_window_ends_and_refuses_an_empty_window():
         waves.minimum(w, "x", 1.5 * NS, 0.5 * NS)
     with pytest.raises(MeasureError, match="outside the record"):
         waves.minimum(w, "x", 0.5 * NS, 3 * NS)
+
+
+# ---- the static trip point where the servo comes to rest
+T_ON = 10 * NS
+V_TRIP = 0.386
+
+
+def servo_waves(end=300 * NS, rbl_tau=30 * NS, x_gap=0.0, sao_low=None):
+    """RBL from 0.49 V settling on V_TRIP with time constant rbl_tau after T_ON; X rises from
+    0 to RBL plus x_gap, three times faster; SAO high, or dipping to sao_low at 100 ns."""
+    t = np.linspace(0, end, 3001)
+    after = np.clip(t - T_ON, 0, None)
+    rbl = V_TRIP + (0.49 - V_TRIP) * np.exp(-after / rbl_tau)
+    x = (rbl + x_gap) * (1 - np.exp(-after / (rbl_tau / 3)))
+    sao = np.full_like(t, VDD)
+    if sao_low is not None:
+        sao = sao - (VDD - sao_low) * np.exp(-((t - 100 * NS) / (5 * NS)) ** 2)
+    return waves.Waves(t, {"xcol.rbl": rbl, "xcol.xsa_x": x, "sao": sao})
+
+
+def test_trip_point_is_where_the_servo_rests():
+    w = servo_waves()
+    assert cal_margin.trip_point(w, VDD, T_ON) == pytest.approx(V_TRIP, abs=1e-5)
+
+
+def test_trip_point_refuses_x_away_from_rbl():
+    with pytest.raises(MeasureError, match="has not settled"):
+        cal_margin.trip_point(servo_waves(x_gap=5e-3), VDD, T_ON)
+
+
+def test_trip_point_refuses_rbl_still_moving():
+    with pytest.raises(MeasureError, match="still moves"):
+        cal_margin.trip_point(servo_waves(rbl_tau=120 * NS, x_gap=-1e-3), VDD, T_ON)
+
+
+def test_trip_point_refuses_a_flipped_output():
+    with pytest.raises(MeasureError, match="passed the trip point"):
+        cal_margin.trip_point(servo_waves(sao_low=0.4), VDD, T_ON)
+
+
+def test_trip_point_refuses_a_run_too_short():
+    with pytest.raises(MeasureError, match="ends 30.0 ns after"):
+        cal_margin.trip_point(servo_waves(end=40 * NS), VDD, T_ON)
