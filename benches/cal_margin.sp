@@ -61,12 +61,13 @@ XSERVO xcol.rbl xcol.xsa_x trip_servo ton={ttrip}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* ngspice lowers trtol to 1 for the whole deck when an XSPICE device is present; 7 (its
-* default) moved cal_margin's margin by 1 mV and took 30 % less time.
-set xtrtol=7
-* reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster. At ff,
-* against reltol 1e-4, xtrtol 1 and a 200 ps cap: the same code in all 21 runs, the margin
-* 0.8-2.3 mV lower (CI time).
+* trtol: ngspice lowers it to 1 for the whole deck when an XSPICE device is present, and the
+* bench keeps that. 7 took a third less time, but with the replica's wider offset device it
+* stopped at tt 1.08 V 70 C on a collapsed timestep 0.43 ns after CLK's fall, where PRER and
+* SAENR rise together and lift the replica's X to 13 mV over VDD (run tsx); 1 runs through
+* there and moves the margin by under 1 mV at ss and ff (runs tsx/sC, fC).
+set xtrtol=1
+* reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster (CI time).
 option reltol=1e-3
 save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr) v(xcol.xsa_x)
 run

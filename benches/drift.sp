@@ -55,7 +55,9 @@ XSERVO xcol.rbl xcol.xsa_x trip_servo ton={ttrip}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-set xtrtol=7
+* trtol 1, as ngspice sets it with an XSPICE device present: cal_margin's deck stopped at 7
+* with the replica's wider offset device (benches/cal_margin.sp)
+set xtrtol=1
 * reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster
 option reltol=1e-3
 save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(rwl1) v(xcol.rbl) v(sao) v(pre) v(vdd) v(xcol.xsa_x)

@@ -11,8 +11,8 @@ calibration logic sees; a calibration of C cycles raises READY after edge C. The
 the nominal corners start two cycles after the slowest calibration seen there (FIRST_ACCESS);
 those whose calibration can land anywhere (mismatch samples, a supply step) wait out the
 worst case of 20 cycles (FIRST_ACCESS_ANY), except cal_margin, whose 105 runs a sign-off
-start after a calibration up to code 4 (FIRST_ACCESS_MARGIN; code 2 seen over the samples, code
-4 under the planted replica fault at sf).
+start after a calibration up to code 4 (FIRST_ACCESS_MARGIN; codes 2 and 3 seen over the
+samples).
 ctrl drops an access before READY, so a calibration slower than assumed shows as bits wrong
 or, in cal_margin, as an error, never as a pass. Inputs for the access at edge k change HOLD
 after edge k - 1 and stay until HOLD after edge k.
@@ -28,9 +28,10 @@ HOLD = 1e-9            # input hold after the edge, then the next access's value
 RAMP = 100e-12         # input and clock edges
 RESET_RELEASE = 12e-9  # between edge 0 (5 ns) and edge 1 (15 ns)
 CAL_CYCLES_MAX = 20                       # worst case (architecture, Interface and cycle)
-# Every run on the drawn column calibrates to code 2 (READY after edge 8), but accesses from
-# edge 11 stopped standby at ss on a collapsed timestep at 160 ns (CI run of commit b10ec7c).
-CAL_CYCLES_SEEN = 10                      # slowest seen: code 3, on the schematic column
+# Runs on the drawn column calibrate to code 2 (READY after edge 8) at tt, ff and fs and to
+# code 3 (after edge 10) at ss and sf; accesses from edge 11 stopped standby at ss on a
+# collapsed timestep at 160 ns (CI run of commit b10ec7c).
+CAL_CYCLES_SEEN = 10                      # slowest seen: code 3
 FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
 FIRST_ACCESS_MARGIN = 4 + 2 * 4 + 1       # READY after edge 4 + 2 code, up to code 4

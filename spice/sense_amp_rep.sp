@@ -1,11 +1,13 @@
 * ------------------------------------------------------------------------------------------
 * sense_amp_rep.sp    Replica's amplifier: sense_amp plus its offset device
 * ------------------------------------------------------------------------------------------
-* The one difference from a data column's amplifier is XMOF. It is off (gate on PRE, channel
-* ends on RBL), so only its overlap charge moves RBL: PRE's fall pulls the replica's RBL
-* under a data column's at the same code, alike at every corner (design review, R10).
+* The one difference from a data column's amplifier is XMOF. Its gate is on PRE and both
+* channel ends on RBL, so its gate charge moves RBL: PRE's fall pulls the replica's RBL under a
+* data column's at the same code (design review, R10). Its width places the replica's pass
+* between codes 1 and 2 at the slow corners and between 0 and 1 at the fast ones, so that
+* the calibrated margin holds 30-150 mV against the static trip point (design review, F21).
 .subckt sense_amp_rep RBL SAO PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS
 
 XSA    RBL  SAO  PRE  PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS sense_amp
-XMOF   RBL  PRE  RBL  VDD  sg13_lv_pmos  w=0.8u  l=0.13u     $ -14.4 to -17.1 mV over the corners; 1.0u gave -19.5 at tt
+XMOF   RBL  PRE  RBL  VDD  sg13_lv_pmos  w=2.8u  l=0.13u     $ code 1 fails at ss and sf, passes at tt, ff, fs; the code moves at 1.6-2.0u at ss, 3.6-4.4 at ff, 4.4-5.2 at fs
 .ends sense_amp_rep

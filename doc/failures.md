@@ -619,3 +619,37 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    the whole 40 us (ss 559 s, ff 557 s of user time alone): wake 0 bits at both, 1.44 nA at
    ss and 357.65 nA at ff (runs full_ss_r1e4, full_ff_r1e4). To 200 ns at ss, reltol 1e-3,
    a 5 ns step cap, abstol 1e-10 and xtrtol 1 each ran through too; itl4 100 did not.
+
+## The margin's trip point
+
+56. **The calibrated margin at ss was 22 mV against the inverter's static trip point.**
+   Symptom: cal_margin read V_trip where SAO fell on a 65 nA ramp into RBL (1.1-1.3 mV/ns),
+   368.8 mV at ss. The inverter lags such a ramp: the static switching threshold of the same
+   extracted column, the RBL at which X equals RBL in the read state, is 386.21 mV. The bench
+   now sweeps RBL to that point with a servo whose rate falls to zero there
+   (benches/trip_servo.sp). It agrees with a source ramped ever more slowly: 384.30, 385.23
+   and 385.72 mV at 0.2, 0.1 and 0.05 mV/ns (runs servo R2, R1, R05). Against it the margin
+   at ss was 22.07 mV nominal, 14.92-27.45 over the 20 samples (run s_ss) and 25.08 at ss
+   70 C (run w0.8_ss70), under the row's 30. The other corners read tt 88.54, ff 128.25,
+   sf 41.82 and fs 99.28 mV (runs mend/w0.8_*). Cause: calibration landed on code 2 at every
+   corner, because the replica held its 1 from code 1 everywhere. At ss its RBL stood 39 mV
+   under the trip point just after PRE's fall at code 1 (347 mV). D's charge then lifted it
+   above the trip point within a few ns, before the slow inverter could flip. So the offset
+   device's 15 mV did not place the replica's pass near any code's boundary, and the margin
+   followed the process. Fix (first attempt): the offset device XMOF in sense_amp_rep widened
+   from 0.8 to 2.8 um. Swept over its width, the replica's first pass moves from code 1 to
+   code 2 at 1.6-2.0 um at ss, 2.0-2.8 at sf, 2.8-3.6 at tt, 4.0-4.4 at ff and 4.4-4.8 at fs
+   (runs mend/w*, mend/b*). At 2.8 um calibration lands on code 3 at ss and sf and on code 2
+   at tt, ff and fs. Nominal margins: ss 56.9, sf 70.0, tt 88.5, ff 128.3, fs 99.3 mV. Over
+   20 samples a corner (runs m28_*): ss 52.1-62.4 (mean less three sigma 48.3), sf 65.9-74.2,
+   tt 82.1-92.1, ff 121.5-133.4 (mean plus three sigma 137.8) and fs 92.1-103.2 mV, with
+   every sample on its corner's nominal code. At tt, ss and ff at 1.08 and 1.32 V, 0 and 70
+   C the margin is 57.9-128.1 mV (runs x_*): code 2 everywhere but ss at 0 C, which is
+   code 3. The added gate on PRER makes its fall 3.1-6.6 ps later (replica_phase, runs
+   v_rp_*). With the wider device, cal_margin at its former xtrtol of 7 stopped at tt 1.08 V
+   70 C on a collapsed timestep, 0.43 ns after CLK's fall. There PRER and SAENR rise together
+   and lift the replica's X 13 mV over VDD. The stop was not seen with the 0.8 um device, nor
+   with xtrtol 1 or reltol 1e-4 (run tsx). cal_margin and drift now keep ngspice's xtrtol of
+   1: the margin moves by under 1 mV at ss and ff, and a run takes 46 % longer. A 4.4 um
+   device also stopped on a collapsed timestep at tt, at 112.0 ns under xtrtol 7. That width
+   was not taken (code 3 at ff), and that stop was not chased.
