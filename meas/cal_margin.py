@@ -10,8 +10,8 @@ period after the read edge (the bench holds CLK high, so that is where the macro
 close). injection_mv = V(RBL) at PRE's half-VDD fall minus that level: what a level taken while
 PRE is still falling would overstate. V_trip is the static switching threshold of the column's
 inverter: the RBL level at which X equals RBL in the read state, where the bench's servo
-(benches/trip_servo.sp) comes to rest once the window has closed. Also cal_cycles, code and cal_fail, read
-when READY rises (the bench names its code pins t0..t2), and pre_to_rwl_ps.
+(benches/trip_servo.sp) comes to rest once the window has closed. Also cal_cycles, code and
+cal_fail, read when READY rises (the bench names its code pins t0..t2), and pre_to_rwl_ps.
 """
 
 import patterns
@@ -45,10 +45,12 @@ def trip_point(w, vdd, t_on, sao="sao", rbl="xcol.rbl", x="xcol.xsa_x"):
         raise wv.MeasureError(f"the run ends {(t_end - t_on) * 1e9:.1f} ns after the servo starts")
     _, low = wv.minimum(w, sao, t_on, t_end)
     if low < vdd / 2:
-        raise wv.MeasureError(f"{sao} fell to {low:.3f} V while {rbl} was swept: the servo passed the trip point")
+        raise wv.MeasureError(f"{sao} fell to {low:.3f} V while {rbl} was swept: "
+                              "the servo passed the trip point")
     v_end = wv.value_at(w, rbl, t_end)
-    if abs(wv.value_at(w, x, t_end) - v_end) > SETTLED_X:
-        raise wv.MeasureError(f"X is {1e3 * (wv.value_at(w, x, t_end) - v_end):.2f} mV from {rbl} at the end: the servo has not settled")
+    gap = wv.value_at(w, x, t_end) - v_end
+    if abs(gap) > SETTLED_X:
+        raise wv.MeasureError(f"X is {1e3 * gap:.2f} mV from {rbl} at the end: the servo has not settled")
     if abs(wv.value_at(w, rbl, t_end - SETTLE_SPAN) - v_end) > SETTLED_RBL:
         raise wv.MeasureError(f"{rbl} still moves at the end of the servo")
     return v_end

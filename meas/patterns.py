@@ -35,9 +35,11 @@ CAL_CYCLES_SEEN = 10                      # slowest seen: code 3
 FIRST_ACCESS = CAL_CYCLES_SEEN + 3        # READY after edge 10, two spare cycles
 FIRST_ACCESS_ANY = CAL_CYCLES_MAX + 1
 FIRST_ACCESS_MARGIN = 4 + 2 * 4 + 1       # READY after edge 4 + 2 code, up to code 4
-TRIP_START = PERIOD / 2           # cal_margin, drift: the trip-point servo starts where the output latch closes ...
-TRIP_SERVO_TIME = 345e-9       # ... and sweeps RBL to the static trip point and rests there (see below)
-TRIP_TIME = TRIP_START + TRIP_SERVO_TIME  # their runs' time after the read's edge
+# cal_margin and drift: the trip-point servo starts where the output latch closes, sweeps RBL
+# to the static trip point and rests there; the runs stop TRIP_TIME after the read's edge
+TRIP_START = PERIOD / 2
+TRIP_SERVO_TIME = 345e-9
+TRIP_TIME = TRIP_START + TRIP_SERVO_TIME
 # cal_margin's run ends at 485 ns. Ended at 490.0 ns, 1225 steps of its 400 ps cap, ngspice
 # stopped every run at that end time on a last step of 5e-22 s (trouble with node
 # vbench#branch, a DC source), with the record complete; the same deck ended at 489.9 ns and

@@ -211,7 +211,8 @@ def measure(vdd):
 
     log = run("sa_code.sp", {"cbl": c_wide})
     w_tran = waves("sa_code_tran.txt")
-    (p["v_trip"], p["v_trip_rep"]) = trip_points(waves("sa_code_dc.txt", scale="v-sweep"), ["st", "str"], vdd)
+    (p["v_trip"],) = trip_points(waves("sa_code_dc.txt", scale="v-sweep"), ["st"], vdd)
+    (p["v_trip_rep"],) = trip_points(waves("sa_code_dc_rep.txt", scale="v-sweep"), ["str"], vdd)
     t_sa, t_bl_block = np.full(vm.CODES, math.nan), np.full(vm.CODES, math.nan)
     t_rwl = wv.cross(w_tran, "rwlb", vdd / 2, "rise", EDGE)
     for c in range(1, 5):

@@ -6,8 +6,9 @@ victrip model: trip point, resolve time and noise of the amplifier schematic
 * through a kit inv_8 and PREB through a kit buf_8, falling 5 ns after the start.
 *   tran   B: a schematic bit cell holding 0 reads from RWL's rise at codes 1..4, for the
 *          amplifier's resolve time once RBL has crossed the trip point
-*   dc     T and TR, the data and replica amplifiers, linked to VTRIP and swept down: the
-*          quasi-static trip point
+*   dc     T and TR, the data and replica amplifiers, each linked to VTRIP in turn and swept
+*          down: the quasi-static trip point, where SAO falls. One at a time, so that a sweep
+*          meets a single fold where SAO's feedback latches (doc/failures.md, 57)
 *   noise  the data inverter 5 mV above its trip point (at the trip point itself the feedback
 *          device leaves no operating point), input-referred
 
@@ -21,8 +22,8 @@ XPRE   PRE    px    VDD    0  sg13g2_inv_8
 XPREB  PREB   px    VDD    0  sg13g2_buf_8
 VTRIP  vt     0     {0.3*vdd} ac 1
 
-* ---- the trip point: a data and a replica amplifier linked to VTRIP (1e15 ohm in the
-* transient, 1 ohm in the sweep)
+* ---- the trip point: a data and a replica amplifier, each linked to VTRIP in turn (1e15
+* ohm in the transient, 1 ohm in its own sweep)
 XT     rt     st    PRE PREB SAEN 0   VDD 0   VDD  0  sense_amp
 CT     rt     0     {cbl}
 CST    st     0     2f
@@ -68,17 +69,19 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata sa_code_tran.txt v(pre) v(rwlb) v(rb1) v(sb1) v(rb2) v(sb2) v(rb3) v(sb3) v(rb4) v(sb4)
-alter rkt = 1
 alter rktr = 1
 dc VTRIP $&vhi $&vlo $&vstep
-wrdata sa_code_dc.txt v(st) v(str)
+wrdata sa_code_dc_rep.txt v(str)
+alter rktr = 1e15
+alter rkt = 1
+dc VTRIP $&vhi $&vlo $&vstep
+wrdata sa_code_dc.txt v(st)
 let vhalf = vdd / 2
 meas dc vtrip_dc when v(st)=vhalf fall=1
 let vbias = vtrip_dc + 0.005
-alter rktr = 1e15
 alter vtrip = $&vbias
 noise v(xt.x) VTRIP dec 20 1e7 1e10
-setplot noise2
+* the noise analysis leaves its integrated plot current
 echo inoise_total = $&inoise_total
 .endc
 .end

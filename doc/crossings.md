@@ -47,3 +47,32 @@ start-up residual), which stand in signoff/pending with their figures at the cor
 Note that the start-up residual at ff 1.08 V 70 C (35.9 mV) is above ff's own 16.2 mV: the
 low supply shortens PRE (4.29 ns) and lowers the clamp loop's gain. It is the same miss as
 at ss (45.2 mV), and stands in signoff/pending under precharge_startup.
+
+## 4. Calibrated margin where supply and temperature cross, at tt, ss and ff
+
+The margin row holds at every corner at the corner's own supply and temperature. cal_margin
+was run once more at tt, ss and ff at each pair of 1.08 and 1.32 V with 0 and 70 C, nominal
+devices, on commit 421030f, whose cal_margin deck, replica and column are those of the CI run
+(`signoff sim signoff/victrip.toml cal_margin --corner C --at vdd=V --at temp=T --samples 0`,
+runs build/signoff/x_C_V_T). The trip point is the static switching threshold of the data
+column's inverter (X = RBL, benches/trip_servo.sp). Every run reads its stored 1 and lands
+with CAL_FAIL low.
+
+| Corner | Supply (V) | Temperature (C) | Code | Cycles | Level (mV) | Trip point (mV) | Margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.08 | 0 | 2 | 8 | 436.0 | 367.5 | 68.5 |
+| tt | 1.08 | 70 | 2 | 8 | 412.8 | 338.9 | 73.9 |
+| tt | 1.32 | 0 | 2 | 8 | 532.4 | 434.5 | 97.9 |
+| tt | 1.32 | 70 | 2 | 8 | 516.0 | 408.3 | 107.7 |
+| ss | 1.08 | 0 | 3 | 10 | 444.1 | 386.2 | 57.9 |
+| ss | 1.08 | 70 | 3 | 10 | 422.8 | 355.9 | 66.9 |
+| ss | 1.32 | 0 | 3 | 10 | 561.9 | 454.1 | 107.8 |
+| ss | 1.32 | 70 | 2 | 8 | 507.6 | 425.8 | 81.7 |
+| ff | 1.08 | 0 | 2 | 8 | 446.5 | 353.3 | 93.2 |
+| ff | 1.08 | 70 | 2 | 8 | 428.6 | 327.1 | 101.5 |
+| ff | 1.32 | 0 | 2 | 8 | 537.7 | 418.9 | 118.8 |
+| ff | 1.32 | 70 | 2 | 8 | 523.6 | 395.4 | 128.1 |
+
+The margin lies within 57.9-128.1 mV against the row's 30-150 mV. The figures of section 3
+are from the older run named in section 1, before the trip point was taken as the static
+threshold and before the replica's offset device was widened.

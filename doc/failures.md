@@ -653,3 +653,14 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    1: the margin moves by under 1 mV at ss and ff, and a run takes 46 % longer. A 4.4 um
    device also stopped on a collapsed timestep at tt, at 112.0 ns under xtrtol 7. That width
    was not taken (code 3 at ff), and that stop was not chased.
+57. **The planted fault of the amplifier's pull-up was no longer caught.** Symptom: in the CI
+   run on a clean clone of commit fed4567, the fault check of amp_pullup_length (the
+   inverter's pull-up drawn at L = 7 um) found no figure for model_access at tt. The model
+   bench's sa_code deck stopped in its dc sweep of the trip point: no operating point at
+   266.4 mV, just past the data amplifier's fold at 267.05 mV, where SAO's feedback latches.
+   Cause, as far as it was traced: the data and the replica amplifiers were swept together on
+   one node. Their dc circuits differ only by the offset device, which carries no dc current,
+   so both outputs fold at the same swept level. The same deck swept through with the 0.8 um
+   device (run sac). Fix: the deck sweeps the two amplifiers one at a time. The fault's copy
+   then reads model_access 114.7 % at tt, so the fault is caught (run fm2_tt). The clean
+   model's figures are unchanged at all five corners (run model_chk).
