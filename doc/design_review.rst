@@ -13,8 +13,9 @@ severity, the fix in the design (or the reason for none) and the bench or test t
 closed. R1-R12 come from the review of the plan (victrip plan: design review), case 1 of the
 second review of the plan, F1-F8 from the review of the first cut, which read its netlists
 and the waveforms of a CI run of commit 6dbc885, F9-F16 from the review of the built
-specification on commit d8a1e79, and F20 from a review of commit 43e052a. F10, F14, F15 and
-F16 are measured on the second amplifier and stay open for the issue that follows it.
+specification on commit d8a1e79, F20 from a review of commit 43e052a and F21 from one of
+commit b07c56b. F10, F14, F15 and F16 are measured on the second amplifier and stay open for
+the issue that follows it.
 Section 3 holds the review of the second amplifier's plan (A1-A9). A figure names the run
 that made it. A finding whose figure is not met yet also stands in signoff/pending with its
 best figure.
@@ -147,8 +148,8 @@ less than its margin.
    * - F9
      - The calibration decided nothing: code 2 in 105 of 105 ``cal_margin`` runs and 5 of 5 ``mats`` runs, since code 0 sat 15-73 mV under the trip point and code 1 26-63 mV above it at every corner; the margin's spread over the corners (58.6 at sf to 126.7 mV at fs) was the process's
      - high
-     - steps from under the trip point were the aim (second amplifier, doc/failures.md 47-53); the follower legs still give a first step of 98-136 mV, so the replica passes at code 1 everywhere and code 2 is the calibrated code at every corner and sample. Not closed: the row's margins hold, but the calibration still decides nothing
-     - ``cal_margin`` code at every corner and sample: 105 of 105 runs on code 2; margin tt 100.1, ss 40.1, ff 136.9, sf 55.0, fs 113.8 mV nominal, 33.1-143.7 over the 100 samples (the CI run on a clean clone of commit 6a78db5); open (signoff/pending: trim_step_min, trim_step_max)
+     - the replica's offset device widened to 2.8 um (F21): its first pass falls between codes 1 and 2 at ss and sf and between 0 and 1 at tt, ff and fs. The trim's steps stay unequal (signoff/pending: trim_step_min, trim_step_max)
+     - ``cal_margin`` code at every corner and sample: code 3 in all 42 runs at ss and sf, code 2 in all 63 at tt, ff and fs (CI run, commit 8dabb02): closed
    * - F10
      - The read lands late in the high phase: at ss 70 C the output latch opens 3.78 ns after CLK's rise and closes at its fall; the hop and after-idle program read 72 of 144 bits wrong with CLK high 3.5 ns
      - low
@@ -172,7 +173,7 @@ less than its margin.
    * - F14
      - The model's margin and the row's disagreed: margin_model 32.2 mV at sf (32 % of its draws under 30 mV) where ``cal_margin`` gave 58.6 (0 of 20 samples under)
      - medium
-     - open: one definition of the trip point (quasi-static) and of the level (in a read, the wordline risen) for the bench and the model, in the issue that follows
+     - the benches' trip point is the static switching threshold (F21); open: the model's calibration lands one code above the transistors' (signoff/pending, margin_model)
      - open (signoff/pending, margin_model)
    * - F15
      - The model's access agreed by construction: model/bench.py takes t_wl, t_le and t_out from the run whose CLK to Q it compares against
@@ -189,6 +190,11 @@ less than its margin.
      - high
      - replica NAND fed from a high-phase latch of PRE_R
      - ``replica_phase`` prer_eval_max_mv 0.21-0.41 mV (CI run, commit bbbed2d)
+   * - F21
+     - Margin at ss 22.1 mV against the inverter's static trip point; calibration landed on code 2 at every corner
+     - high
+     - replica offset device widened from 0.8 to 2.8 um
+     - ``cal_margin``: code 3 at ss and sf, 2 elsewhere; 52.9-133.2 mV over 100 samples (CI run, commit 8dabb02)
 
 3. Review of the second amplifier
 ---------------------------------
@@ -238,7 +244,7 @@ The figures under "Shown by" are from the runs named there.
    * - A6
      - The replica offset not alike at every corner: a 1.2 um offset PMOS inverts at tt and ff (-27 to -32 mV) and not at ss (-14 mV)
      - medium
-     - 0.8 um: -14.4 to -17.1 mV over the five corners at code 3 (branch amp-t, runs amp-t-v12-trim-*); no MIM capacitor, whose plates would need the macro's top metals over the replica
+     - 0.8 um: -14.4 to -17.1 mV over the five corners at code 3 (branch amp-t, runs amp-t-v12-trim-*); no MIM capacitor, whose plates would need the macro's top metals over the replica; widened to 2.8 um since (F21), where the device's width is set by the codes the replica passes at each corner, not by an equal offset
      - runs amp-t-v12-trim-* (branch amp-t)
    * - A7
      - The plan said nothing but the transfer gate injects at PRE's fall; the sink's RBL-side device, on PRE, injects 4.7-14 mV

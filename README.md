@@ -34,57 +34,61 @@ is measured at the specification's corners, and the misses are listed in signoff
 
 ## Results
 
-Every figure below is from the CI run (.ci/run) on a clean clone of commit bbbed2d on
-2026-12-26, alone on the machine, on the drawn column's extraction in every bench that holds
-it; doc/records holds the model's records of make model and make model-access on commit
-6a78db5. signoff/column.toml gave SIGNOFF PASS and signoff/victrip.toml SIGNOFF OPEN, every
-miss listed in signoff/pending; 127 passed, 0 failed. The run took 44.6 minutes on 8 cores and
-287.3 core-minutes of user time, over the 200 that CI is budgeted (doc/ci_time.md,
-signoff/pending). doc/datasheet.md and its plots are generated from this run (`make
-datasheet`).
+Every figure below is from the CI run (.ci/run) on a clean clone of commit 8dabb02 on
+2026-12-26, on the drawn column's extraction in every bench that holds it; doc/records holds
+the model's records of make model and make model-access on commit 421030f, whose model is
+that of 8dabb02 but for the dc sweep of doc/failures.md, 57 (figures unchanged).
+signoff/column.toml gave SIGNOFF PASS and signoff/victrip.toml SIGNOFF OPEN, every miss listed
+in signoff/pending; 132 passed, 0 failed. The run took 54.7 minutes on 8 cores and 353.2
+core-minutes of user time, with a `make typ` beside it for its first 28 minutes: over the 200
+that CI is budgeted (doc/ci_time.md, signoff/pending). doc/datasheet.md and its plots are
+generated from this run (`make datasheet`).
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
 | Read access into 10 fF | <= 5 ns | 3.66 ns (ss 0 C 3.20) | ss 70 C | met |
 | MATS+ bits wrong after calibration (512) | 0 | 0 at all five corners; address hop 0; reads after an idle cycle 0 | all | met |
-| Calibrated margin | 30-150 mV | tt 100.1, ss 39.4, ff 136.9, sf 55.2, fs 114.6 mV (nominal) | ss, ff | met |
-| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 31.7-142.7 mV over 100 samples (ss 31.7-44.2, ff 128.2-142.7) | ss, ff | met |
+| Calibrated margin | 30-150 mV | tt 88.6, ss 57.9, ff 128.1, sf 70.1, fs 99.5 mV (nominal), against the static trip point | ss, ff | met |
+| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 52.9-133.2 mV over 100 samples (ss 52.9-62.9, ff 121.4-133.2) | ss, ff | met |
 | Read energy per word | <= 2 pJ | 2.53 pJ (sense amplifiers 1.41, ctrl 0.99, decoder 0.07, CLK driver 0.05) | tt | missed after three attempts on the second amplifier, pending |
 | Standby current, macro supply | <= 500 nA | 357.7 nA (array 117, sense amplifiers 76, decoder and drivers 56, ctrl 108) | ff | met |
-| Calibration done | <= 24 cycles | 8 cycles (code 2), CAL_FAIL 0, in every run that calibrates | all | met |
+| Calibration done | <= 24 cycles | 8 cycles (code 2) at tt, ff and fs, 10 cycles (code 3) at ss and sf, CAL_FAIL 0, in every run that calibrates | ss, sf | met |
 | Trim span | >= 280 mV | 283.7 mV | tt | met |
 | Precharge loop phase margin | >= 45 deg | 89.2-90.9 deg | - | met |
 | Precharge start-up residual | 0-5 mV | tt 0.44, ss 1.21, ff 0.18, sf 0.94, fs 1.03 mV | ss | met |
 | Calibration-logic bench / reset test | 0 / 0 | 0 failures / 0 unknown outputs (Icarus) | - | met |
-| Model access against the transistors | <= 15 % | 0-0.19 % over the five corners | tt | met |
+| Model access against the transistors | <= 15 % | 0-1.61 % over the five corners | tt | met |
 | Flow: routing and antenna violations | 0 | 0 | - | met |
 | Flow: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.128 ns | fast | met |
 | Read energy (stretch) | <= 1 pJ | 2.53 pJ | tt | stretch, missed |
-| Read-error probability (stretch, model) | <= 1e-6 | 5.6e-99 | sf | stretch, met |
+| Read-error probability (stretch, model) | <= 1e-6 | 5.9e-149 | sf | stretch, met |
+
+The trip point is the static switching threshold of the column's inverter: the RBL level at
+which X equals RBL, with RBL swept slowly in the read state. cal_margin, drift and trim sweep
+RBL to it from a source whose rate falls to zero there (benches/trip_servo.sp). At ss it is
+386.21 mV in this run; the CI run of commit bbbed2d read 368.84 mV on the same column where SAO
+fell on a 1.1 mV/ns ramp.
 
 The calibrated code, at every corner and mismatch sample (cal_margin, 21 runs a corner): code
-2 in 8 cycles in all 105 runs, and in mats, read_access, read_energy, standby and drift. At ff
-the 21 decks rerun with reltol 1e-4, xtrtol 1 and a 200 ps cap land on code 2 too, at
-130.5-143.4 mV (doc/ci_time.md, cal_margin's tolerances at ff), and cal_margin at ff at 1.08
-and 1.32 V, 0 and 70 C lands on code 2 at 103.4-136.9 mV (`signoff sim ... cal_margin --corner
-ff --at vdd=1.08,1.32 --at temp=0,70` on the same sources, outside CI). The first step of the
-trim is 98-136 mV over the corners, so the replica passes at code 1 at every corner and the
-margins spread with the process; the calibration still decides nothing (design review, F9,
-open). Each corner's 20 samples give a mean less three sigma of 29.4 mV at ss, under the
-row's 30, and a mean plus three sigma of 146.5 mV at ff.
+2 in 8 cycles at tt, ff and fs and code 3 in 10 cycles at ss and sf, in all 21 runs of each
+corner, and the same codes in mats, read_access, read_energy, standby and drift. The replica's
+offset device (2.8 um) places its first pass between codes 1 and 2 at ss and sf and between 0
+and 1 at tt, ff and fs (design review, F9 and F21). Each corner's 20 samples give
+a mean less three sigma of at least 49.2 mV (ss) and a mean plus three sigma of at most 137.5
+mV (ff). At tt, ss and ff, at 1.08 and 1.32 V and at 0 and 70 C, the margin is 57.9-128.1 mV
+(doc/crossings.md, section 4; outside CI).
 
-Project rows: hop and after_idle 0 bits at all five corners, pre_to_rwl 85.4 ps at ss 70 C
-(78.0 at 0 C; at most 150), latch_to_pre 244.6 ps at ff (at least 50), q_false 0.61-1.12 mV
-(at most 120), trim_m0 -67.9 (ff) to -157.1 mV (ss), trim_step_min 14.5 mV and trim_step_max
-110.5 mV at tt (25-60 mV: missed, pending), replica_pre_quiet 0.21-0.41 mV (the replica's PRE
+Project rows: hop and after_idle 0 bits at all five corners, pre_to_rwl 86.4 ps at ss 70 C
+(79.3 at 0 C; at most 150), latch_to_pre 244.6 ps at ff (at least 50), q_false 0.61-1.12 mV
+(at most 120), trim_m0 -76.6 (ff) to -174.0 mV (ss), trim_step_min 14.5 mV and trim_step_max
+110.5 mV at tt (25-60 mV: missed, pending), replica_pre_quiet 0.21-0.40 mV (the replica's PRE
 in the low phase of an evaluation cycle, at most 50), drift 0 bits at all five corners (margin
-after the supply step -2.5 mV at ss to 125.2 at ff: the read of 1 still reads right, since RBL
-rises after PRE's fall), cal_saturate 20 cycles, and the logic bench on the flow's final
-netlist 0 failures and 0 unknown outputs. Four of the five planted faults are caught: the
-amplifier's inverter pull-up drawn at L = 7 um (the model's access), the replica's precharge
-NAND fed from the low-phase latch of PRE_R (replica_pre_quiet), CAL_FAIL dropped in the logic,
-and an RBL contact dropped in the drawn column (LVS). The fifth, the replica's RBL wire load
-dropped, does not move the calibrated code and stands in signoff/pending as a listed miss.
+after the supply step 11.8 mV at ss to 113.4 at ff), cal_saturate 20 cycles, and the logic
+bench on the flow's final netlist 0 failures and 0 unknown outputs. All five planted faults
+are caught: the amplifier's inverter pull-up drawn at L = 7 um (the model's access), the
+replica's precharge NAND fed from the low-phase latch of PRE_R (replica_pre_quiet), the
+replica's RBL wire load dropped (the margin: code 3 and 176.1 mV at ff), CAL_FAIL dropped in the logic, and
+an RBL contact dropped in the drawn column (LVS).
 signoff/column.toml gives SIGNOFF PASS on the redrawn amplifier; its stretch row, the resolve
 time, is 1.11 ns at ss against 0.7. Two drawn columns side by side give 0.088 fF between their
 RBLs (`make rbl_coupling`).
@@ -100,9 +104,9 @@ Both work from a clean clone: each target first builds what it simulates (the le
 netlists, the stimulus and the drawn column). `make typ` simulates the whole macro as
 transistors over 107 clock cycles, with nothing shown until the run ends; it then prints the
 calibration's outcome and every word read beside the word expected. On a fresh clone of
-commit efd934a, with a CI run beside it on the machine, it took 27.4 minutes (24.2 of user
-time) and read 0 of 656 bits wrong. `make test` took 44.6 minutes on 8 cores and 287.3
-core-minutes of user time (the CI run of commit bbbed2d, alone on the machine).
+commit fed4567, with a CI run beside it on the machine, it took 31.2 minutes (28.1 of user
+time), calibrated to code 2 in 8 cycles and read 0 of 656 bits wrong. `make test` took 54.7
+minutes on 8 cores and 353.2 core-minutes of user time (the CI run of commit 8dabb02).
 The measurement scripts need numpy; `make model`, `make model-access` and `make datasheet`
 also need scipy and matplotlib. `.ci/run` installs them into build/venv: put build/venv/bin
 first on PATH to use them from make.

@@ -294,3 +294,25 @@ tt`), against 16.8 for `make typ` on commit 6a78db5 on 2026-12-25, and 23-26 min
 inside the whole run. No lever was measured in this round; the overrun stands in
 signoff/pending (ci_time).
 
+
+## The static trip point
+
+The CI run (.ci/run) on a clean clone of commit 8dabb02 was green (132 passed, 0 failed) and
+took 54.7 minutes on 8 cores and 353.2 core-minutes of user time, as the run printed, with a
+`make typ` on a fresh clone beside it for its first 28 minutes. The run of commit fed4567
+before it, alone for most of its time, took 383.0 core-minutes in 57.0 minutes and failed one
+fault check (doc/failures.md, 57). The time from each run's start to the last write of its
+log, summed by bench in the run of commit 8dabb02 (one thread a run, the machine full): mats
+8819 s over 5 runs, cal_margin 8302 over 105, read_access 1228 over 2, standby 1188 over 2,
+drift 777 over 5, trim 501 over 5, model 342 over 5.
+
+cal_margin took 4505 s in the run of commit bbbed2d. Two changes add to it. Its run now ends
+with the trip servo, 345 ns after the read's latch closes (benches/trip_servo.sp), where the
+ramp's runs stopped at SAO's fall, the margin over 1.1-1.3 mV/ns later: about 35 ns at ss and
+115 ns at ff. Alone at ss, on the deck before the tolerance change, runs with 300 and 400 ns
+of servo took 48.6 and 56.1 s of user time (runs servo ks4 and ks2, with different servo
+gains). It also keeps ngspice's xtrtol of 1, with which a run takes 46 % longer than at 7:
+73.6 against 50.4 s at ss and 73.6 against 52.1 s at ff (runs tsx/sC, s0, fC, f0). At 7 the
+replica's wider offset device stopped the tt 1.08 V 70 C crossing on a collapsed timestep
+(doc/failures.md, 56). drift takes both changes too. No lever to bring the whole run back
+under 200 core-minutes was measured; the overrun stands in signoff/pending (ci_time).
