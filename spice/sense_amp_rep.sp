@@ -9,5 +9,5 @@
 .subckt sense_amp_rep RBL SAO PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS
 
 XSA    RBL  SAO  PRE  PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS sense_amp
-XMOF   RBL  PRE  RBL  VDD  sg13_lv_pmos  w=2.8u  l=0.13u     $ code 1 fails at ss and sf, passes at tt, ff, fs; the code moves at 1.6-2.0u at ss, 3.6-4.4 at ff, 4.4-5.2 at fs
+XMOF   RBL  PRE  RBL  VDD  sg13_lv_pmos  w=2.8u  l=0.13u     $ code 1 fails at ss and sf, passes at tt, ff, fs; the code moves at 1.6-2.0u at ss, 4.0-4.4 at ff, 4.4-4.8 at fs
 .ends sense_amp_rep
