@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------------------
 * The one difference from a data column's amplifier is XMOF. Its gate is on PRE and both
 * channel ends on RBL, so its gate charge moves RBL: PRE's fall pulls the replica's RBL under a
-* data column's at the same code (design review, R10). Its width places the replica's pass
-* between codes 1 and 2 at the slow corners and between 0 and 1 at the fast ones, so that
-* the calibrated margin holds 30-150 mV against the static trip point (design review, F21).
+* data column's at the same code (design review, R10). Its width places the replica's first
+* pass between codes 1 and 2 at ss and sf and between 0 and 1 at tt, ff and fs, so that the
+* calibrated margin holds 30-150 mV against the static trip point (design review, F21).
 .subckt sense_amp_rep RBL SAO PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS
 
 XSA    RBL  SAO  PRE  PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS sense_amp

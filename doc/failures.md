@@ -653,6 +653,9 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    1: the margin moves by under 1 mV at ss and ff, and a run takes 46 % longer. A 4.4 um
    device also stopped on a collapsed timestep at tt, at 112.0 ns under xtrtol 7. That width
    was not taken (code 3 at ff), and that stop was not chased.
+   The bench's first end time, 490.0 ns (1225 steps of the 400 ps cap), stopped every run on a
+   5e-22 s last step at that very time, with the record complete. The same deck ran through
+   when ended at 489.9 or 485 ns (runs endt), so the run now ends at 485 ns.
 57. **The planted fault of the amplifier's pull-up was no longer caught.** Symptom: in the CI
    run on a clean clone of commit fed4567, the fault check of amp_pullup_length (the
    inverter's pull-up drawn at L = 7 um) found no figure for model_access at tt. The model
