@@ -39,11 +39,24 @@ XCOL VDD VDD RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + SAO PRE PREB SAEN T0 T1 T2 VDD VDD 0 column
 CSAO SAO 0 2f                                      $ an output latch's input
-* the other 15 columns' amplifiers on PRE and PREB, so that the data column sees the
-* macro's edges: about 8 fF of PRE a column (3.3 fF drawn wiring, 0.47 um2 of gates) and 11
-* fF of PREB (5.5 fF wiring, 0.55 um2)
-CPRE PRE 0 120f
-CPREB PREB 0 165f
+* the other 15 columns: their amplifiers and their wiring on PRE, PREB and SAEN, so that
+* the data column sees the macro's edges (benches/sa_loads.sp)
+.include benches/sa_loads.sp
+XL1  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL2  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL3  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL4  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL5  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL6  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL7  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL8  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL9  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL10 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL11 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL12 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL13 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL14 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL15 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
 
 * ---- trip point: from ttrip (half a period after the read edge, where the macro's output
 * latch closes) the servo sweeps RBL down to the static switching threshold of the data
@@ -69,8 +82,8 @@ option numdgt=7
 set xtrtol=1
 * reltol 1e-3 against the project's 1e-4: margin 0.16 mV apart at tt, 1.56x faster (CI time).
 option reltol=1e-3
-save v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr) v(xcol.xsa_x)
+save v(preb) v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr) v(xcol.xsa_x)
 run
-wrdata cal_margin.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr) v(xcol.xsa_x)
+wrdata cal_margin.txt v(clkx) v(rstx) v(ready) v(cal_fail) v(t0) v(t1) v(t2) v(rwl0) v(xcol.rbl) v(sao) v(repout) v(xrep.rbl) v(pre) v(prer) v(rwlr) v(xcol.xsa_x) v(preb)
 .endc
 .end

@@ -42,8 +42,24 @@ XCOL VDD VDD RWL0 RWL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + SAO PRE PREB SAEN T0 T1 T2 VDD VDD 0 column
 CSAO SAO 0 2f                                      $ an output latch's input
-CPRE PRE 0 120f                                    $ the other 15 columns' amplifiers, as cal_margin
-CPREB PREB 0 165f
+* the other 15 columns: their amplifiers and their wiring on PRE, PREB and SAEN, as in
+* cal_margin (benches/sa_loads.sp)
+.include benches/sa_loads.sp
+XL1  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL2  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL3  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL4  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL5  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL6  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL7  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL8  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL9  PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL10 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL11 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL12 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL13 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL14 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
+XL15 PRE PREB SAEN T0 T1 T2 VDD 0 sa_load
 
 * ---- trip point: the servo from ttrip, half a period after the second read's edge, to the
 * static switching threshold of the data column's inverter (benches/trip_servo.sp)

@@ -76,21 +76,16 @@ XC8    VDD 0 RWL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      sao8 PRE PREB SAEN VDD VDD 0 VDD vsa8 0 column
 CSAO8 sao8 0 2f                                    $ an output latch's input
 
-* ---- the other seven amplifiers on PRE and PREB, on their own bit-line loads
-XL0    rl0 sl0 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CL0    rl0 0 30f
-XL1    rl1 sl1 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CL1    rl1 0 30f
-XL2    rl2 sl2 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CL2    rl2 0 30f
-XL3    rl3 sl3 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CL3    rl3 0 30f
-XL4    rl4 sl4 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CL4    rl4 0 30f
-XL5    rl5 sl5 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CL5    rl5 0 30f
-XL6    rl6 sl6 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CL6    rl6 0 30f
+* ---- the other seven columns: their amplifiers and their wiring on PRE, PREB and SAEN
+* (benches/sa_loads.sp), at code 3
+.include benches/sa_loads.sp
+XL0    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL1    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL2    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL3    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL4    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL5    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL6    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
 
 * ---- trip point: codes 0..7 ramped from 48 ns at about 2 mV/ns (130 nA into the drawn
 * column's 57 fF at code 3), where SAO falls; the second code 3 swept by the servo to its
