@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------------------
 * sa_loads.sp    One more column's load on PRE, PREB and SAEN: its amplifier and its wiring
 * ------------------------------------------------------------------------------------------
-* Benches that hold one drawn column and ctrl's phase generator place fifteen of these, so
-* that ctrl drives PRE, PREB and SAEN into the sixteen amplifiers and their wiring as in the
-* macro. The wiring is that of Magic's extraction of the drawn column (make column), summed
+* A bench that holds ctrl's phase generator and fewer than sixteen drawn columns places one
+* of these for each column left out, so that ctrl drives PRE, PREB and SAEN into sixteen
+* amplifiers and their wiring, as in the macro. The wiring is that of Magic's extraction of the drawn column (make column), summed
 * net to net: PRE and PREB run side by side through the column, 3.58 fF apart, and that
 * coupling holds PRE up when PREB rises at PRE's fall. Grounded lumps leave it out.
 .subckt sa_load PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS

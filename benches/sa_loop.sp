@@ -46,31 +46,21 @@ XQ7    0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 +      sq7 PRE PREB SAEN VDD VDD VDD VDD VDD 0 column
 
-* ---- the other twelve amplifiers on PRE and PREB, on their own bit-line loads
-XL0    rl0  sl0  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL1    rl1  sl1  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL2    rl2  sl2  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL3    rl3  sl3  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL4    rl4  sl4  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL5    rl5  sl5  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL6    rl6  sl6  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL7    rl7  sl7  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL8    rl8  sl8  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL9    rl9  sl9  PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL10   rl10 sl10 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-XL11   rl11 sl11 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CLR    rl0 0 20f
-CLR1   rl1 0 20f
-CLR2   rl2 0 20f
-CLR3   rl3 0 20f
-CLR4   rl4 0 20f
-CLR5   rl5 0 20f
-CLR6   rl6 0 20f
-CLR7   rl7 0 20f
-CLR8   rl8 0 20f
-CLR9   rl9 0 20f
-CLR10  rl10 0 20f
-CLR11  rl11 0 20f
+* ---- the other twelve columns: their amplifiers and their wiring on PRE, PREB and SAEN
+* (benches/sa_loads.sp), at code 3
+.include benches/sa_loads.sp
+XL0    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL1    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL2    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL3    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL4    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL5    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL6    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL7    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL8    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL9    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL10   PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XL11   PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
 
 * ---- analysis
 .control

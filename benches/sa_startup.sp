@@ -83,11 +83,11 @@ XCh7   0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 +      saoh7 PRE PREB SAEN VDD VDD VDD VDD VDD 0 column
 CSAOh7 saoh7 0 2f                                   $ an output latch's input
 
-* ---- the other two amplifiers on PRE and PREB, on their own bit-line loads
-XX0    rx0 sx0 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CX0    rx0 0 20f
-XX1    rx1 sx1 PRE PREB SAEN VDD VDD 0 VDD 0 sense_amp
-CX1    rx1 0 20f
+* ---- the other two columns: their amplifiers and their wiring on PRE, PREB and SAEN
+* (benches/sa_loads.sp), at code 3
+.include benches/sa_loads.sp
+XX0    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
+XX1    PRE PREB SAEN VDD VDD 0 VDD 0 sa_load
 
 * ---- start states: each RBL held at 0 V or at VDD by an ideal switch until 1.5 ns, 0.6 ns
 * before PRE rises. The run starts with uic (the operating point with the bit lines held by

@@ -82,10 +82,12 @@ XMEWN  ENW    enwb   VSS    VSS  sg13_lv_nmos  w=1.0u   l=0.13u
 XMWI1  wrb_n  wrb    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.2u    $ wr for the ENW gate
 XMWI2  wrb_n  wrb    VSS    VSS  sg13_lv_nmos  w=0.2u   l=0.13u
 
-* ---- precharge: PX is the first cut's; the PRE pull-down is 0.3 of inv_8's for the second amplifier's lighter PRE
+* ---- precharge: PX is the first cut's. PRE's fall ends the precharge. It must take PRE
+* under 10 % of VDD before PREB rises: PRE and PREB run side by side through each column
+* (3.58 fF apart), so PREB's rise lifts PRE, and the level then sits on D's later charge.
 XPX    px     pn     ce_l   VDD  VSS  sg13g2_nand2_2         $ PX = 0 while precharging
 XMPRP  PRE    px     VDD    VDD  sg13_lv_pmos  w=4u     l=0.2u    ng=4   $ rise: 16 amplifiers in about 0.2 ns at ss
-XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=1.76u  l=0.13u   ng=2   $ 0.3 of the kit inv_8's pull-down: PRE carries half the load it did; RWL follows within 150 ps
+XMPRN  PRE    px     VSS    VSS  sg13_lv_nmos  w=2.2u   l=0.13u   ng=2   $ 0.37 of the kit inv_8's: half VDD to 10 % in 127 ps at ff, about 25 ps before PREB starts to rise; 1.76u was held up 293 ps (ff margin 147.6 mV); 2.64u let RWL trail PRE 157 ps at ss 70 C
 * PREB = (px and not PRE) or pxd. Its fall trails PRE's rise by two minimum inverters and
 * PREB's own driver: while PRE and PREB are both high the amplifiers'
 * start-up sinks pull RBL and D to VSS. Its rise waits for PRE's own fall (prel, a
@@ -95,7 +97,7 @@ XMXD1P pxdb   px     VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ delay: 0.45u
 XMXD1N pxdb   px     VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMXD2P pxd    pxdb   VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u
 XMXD2N pxd    pxdb   VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-XMPLP  prel   PRE    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u   $ PRE low: threshold under half VDD
+XMPLP  prel   PRE    VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ PRE low: threshold under half VDD; 0.3u let PREB rise 25 ps sooner, onto PRE's tail at ff
 XMPLN  prel   PRE    VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 XMPB1D npb    pxd    VDD    VDD  sg13_lv_pmos  w=2u     l=0.2u    $ AOI: pxd's PMOS at VDD
 XMPB1  preb1  px     npb    VDD  sg13_lv_pmos  w=1u     l=0.2u
@@ -154,7 +156,7 @@ XMRY1P pxrdb  pxr    VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u   $ PREBR = (pxr
 XMRY1N pxrdb  pxr    VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
 XMRY2P pxrd   pxrdb  VDD    VDD  sg13_lv_pmos  w=0.15u  l=0.13u
 XMRY2N pxrd   pxrdb  VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.13u
-XMRLP  prelr  PRER   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u   $ PRER low, as prel
+XMRLP  prelr  PRER   VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u   $ PRER low, at prel's first size: prel was narrowed for PRE, which PREB's rise lifts through sixteen columns' wiring
 XMRLN  prelr  PRER   VSS    VSS  sg13_lv_nmos  w=0.6u   l=0.13u
 XPBR1  prebr1 pxr    prelr  pxrd VDD  VSS  sg13g2_a21oi_1
 XPREBR PREBR  prebr1 VDD    VSS  sg13g2_inv_1
