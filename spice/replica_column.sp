@@ -25,6 +25,18 @@ XR13  VSS   VDD   VDD   VSS   RBL   VDD   VSS   bitcell8t
 XR14  VSS   VDD   VDD   VSS   RBL   VDD   VSS   bitcell8t
 XR15  VSS   VDD   VDD   VSS   RBL   VDD   VSS   bitcell8t
 
+* ---- PRER, PREBR and SAENR wiring: the replica is not drawn, so these are a drawn data
+* column's (Magic's extraction, fF, as in benches/sa_loads.sp): PRER and PREBR side by side
+CWPP PRER  PREBR 3.58f
+CWPS PRER  VSS   1.72f                            $ 1.47 to VSS, 0.25 to the amplifier's inner nodes
+CWPD PRER  VDD   0.41f
+CWPR PRER  RBL   0.14f
+CWBD PREBR VDD   5.13f
+CWBS PREBR VSS   1.41f                            $ 1.12 to VSS, 0.29 to the amplifier's inner nodes
+CWBR PREBR RBL   0.10f
+CWSS SAENR VSS   0.32f
+CWSR SAENR RBL   0.04f
+
 * ---- amplifier and RBL wiring
 XSA RBL REPOUT PRER PREBR SAENR TRIM0 TRIM1 TRIM2 VDDSA VSS sense_amp_rep
 CRBL RBL VSS 23.4f                                 $ the drawn column's RBL wiring, extracted
