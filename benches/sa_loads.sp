@@ -9,8 +9,8 @@
 .subckt sa_load PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS
 XSA   rbl sao PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS sense_amp
 * ---- RBL: the column's C_RBL (55.6-57.8 fF over the corners, the model's cbl bench) less
-* about 7 fF of the amplifier's own devices, which the instance brings; no cell reads, so
-* the line holds its level as a column reading a 1 does
+* an estimated 7 fF of the amplifier's own gates and junctions, which the instance brings;
+* no cell reads or leaks, so the line holds its level as a column reading a 1 nearly does
 CRBL  rbl   VSS   50f
 CSAO  sao   VSS   2f                    $ an output latch's input
 * ---- the column's wiring on the three lines (extraction, fF)

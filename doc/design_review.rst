@@ -13,12 +13,12 @@ severity, the fix in the design (or the reason for none) and the bench or test t
 closed. R1-R12 come from the review of the plan (victrip plan: design review), case 1 of the
 second review of the plan, F1-F8 from the review of the first cut, which read its netlists
 and the waveforms of a CI run of commit 6dbc885, F9-F16 from the review of the built
-specification on commit d8a1e79, F20 from a review of commit 43e052a and F21 from one of
-commit b07c56b. F10, F14, F15 and F16 are measured on the second amplifier and stay open for
-the issue that follows it.
-Section 3 holds the review of the second amplifier's plan (A1-A9). A figure names the run
-that made it. A finding whose figure is not met yet also stands in signoff/pending with its
-best figure.
+specification on commit d8a1e79, F20 from a review of commit 43e052a, F21 from one of commit
+b07c56b and F22 from one of the whole macro at ff on commit 23e01de. F10, F14, F15 and F16
+are measured on the second amplifier and stay open for the issue that follows it. Section 3
+holds the review of the second amplifier's plan (A1-A9). A figure names the run that made
+it. A finding whose figure is not met yet also stands in signoff/pending with its best
+figure.
 
 Every figure in rows R1-F8 is from the CI run (.ci/run) on a clean clone of commit 544c249,
 2026-12-25, on the drawn column's extraction in every bench that holds it, unless the row
@@ -195,6 +195,11 @@ less than its margin.
      - high
      - replica offset device widened from 0.8 to 2.8 um
      - ``cal_margin``: code 3 at ss and sf, 2 elsewhere; 52.9-133.2 mV over 100 samples (CI run, commit 8dabb02)
+   * - F22
+     - Macro margin at ff 149.4-150.5 mV against 150: PREB's rise lifts PRE through 3.58 fF a column; cal_margin's grounded lumps hid it
+     - high
+     - benches load PRE, PREB and SAEN with the other columns' amplifiers and wiring; PRE's pull-down 2.2 um, prel's PMOS 0.15 um
+     - ``cal_margin`` ff: CIFF_PLACEHOLDER
 
 3. Review of the second amplifier
 ---------------------------------
@@ -259,5 +264,5 @@ The figures under "Shown by" are from the runs named there.
    * - A9
      - The sink gates add about 42 fF each to PRE and PREB
      - medium
-     - counted: cal_margin and drift load PRE with 120 fF and PREB with 165 fF for the other 15 columns; the macro carries its own
+     - counted: cal_margin, drift, trim, sa_loop and sa_startup load PRE, PREB and SAEN with the other columns' amplifiers and their extracted wiring (F22); the macro carries its own
      - ``read_energy`` at tt: 2.52 pJ, ctrl 0.99 pJ (the CI run on a clean clone of commit 6a78db5); pending (read_energy)

@@ -52,27 +52,31 @@ at ss (45.2 mV), and stands in signoff/pending under precharge_startup.
 
 The margin row holds at every corner at the corner's own supply and temperature. cal_margin
 was run once more at tt, ss and ff at each pair of 1.08 and 1.32 V with 0 and 70 C, nominal
-devices, on commit 421030f, whose cal_margin deck, replica and column are those of the CI run
-(`signoff sim signoff/victrip.toml cal_margin --corner C --at vdd=V --at temp=T --samples 0`,
-runs build/signoff/x_C_V_T). The trip point is the static switching threshold of the data
-column's inverter (X = RBL, benches/trip_servo.sp). Every run reads its stored 1 and lands
-with CAL_FAIL low.
+devices, on the decks and circuit of commit 730e38e: PRE, PREB and SAEN loaded with the
+other fifteen columns' amplifiers and their extracted wiring (benches/sa_loads.sp), PRE's
+pull-down 2.2 um (`signoff sim signoff/victrip.toml cal_margin --corner tt,ss,ff --at
+vdd=1.08,1.32 --at temp=0,70 --samples 0`, runs p22l_x). The next commit, 0f6c155, gives
+the replica column the same wiring on its own lines; at the five corners it moved the margin
+by under 0.01 mV and no code (run rw), and the crossings were not run again on it. The trip
+point is the static switching threshold of the data column's inverter (X = RBL,
+benches/trip_servo.sp). Every run reads its stored 1 and lands with CAL_FAIL low.
 
 | Corner | Supply (V) | Temperature (C) | Code | Cycles | Level (mV) | Trip point (mV) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.08 | 0 | 2 | 8 | 436.0 | 367.5 | 68.5 |
-| tt | 1.08 | 70 | 2 | 8 | 412.8 | 338.9 | 73.9 |
-| tt | 1.32 | 0 | 2 | 8 | 532.4 | 434.5 | 97.9 |
-| tt | 1.32 | 70 | 2 | 8 | 516.0 | 408.3 | 107.7 |
-| ss | 1.08 | 0 | 3 | 10 | 444.1 | 386.2 | 57.9 |
-| ss | 1.08 | 70 | 3 | 10 | 422.8 | 355.9 | 66.9 |
-| ss | 1.32 | 0 | 3 | 10 | 561.9 | 454.1 | 107.8 |
-| ss | 1.32 | 70 | 2 | 8 | 507.6 | 425.8 | 81.7 |
-| ff | 1.08 | 0 | 2 | 8 | 446.5 | 353.3 | 93.2 |
-| ff | 1.08 | 70 | 2 | 8 | 428.6 | 327.1 | 101.5 |
-| ff | 1.32 | 0 | 2 | 8 | 537.7 | 418.9 | 118.8 |
-| ff | 1.32 | 70 | 2 | 8 | 523.6 | 395.4 | 128.1 |
+| tt | 1.08 | 0 | 2 | 8 | 432.6 | 367.5 | 65.1 |
+| tt | 1.08 | 70 | 2 | 8 | 407.8 | 338.9 | 68.8 |
+| tt | 1.32 | 0 | 2 | 8 | 525.0 | 434.5 | 90.6 |
+| tt | 1.32 | 70 | 2 | 8 | 508.5 | 408.2 | 100.2 |
+| ss | 1.08 | 0 | 3 | 10 | 439.2 | 386.2 | 52.9 |
+| ss | 1.08 | 70 | 3 | 10 | 415.4 | 355.9 | 59.5 |
+| ss | 1.32 | 0 | 3 | 10 | 556.5 | 454.1 | 102.5 |
+| ss | 1.32 | 70 | 2 | 8 | 502.2 | 425.9 | 76.4 |
+| ff | 1.08 | 0 | 2 | 8 | 440.3 | 353.3 | 87.0 |
+| ff | 1.08 | 70 | 2 | 8 | 421.9 | 327.1 | 94.7 |
+| ff | 1.32 | 0 | 2 | 8 | 527.5 | 418.9 | 108.6 |
+| ff | 1.32 | 70 | 2 | 8 | 514.4 | 395.4 | 118.9 |
 
-The margin lies within 57.9-128.1 mV against the row's 30-150 mV. The figures of section 3
+The margin lies within 52.9-118.9 mV against the row's 30-150 mV. The figures of section 3
 are from the older run named in section 1, before the trip point was taken as the static
-threshold and before the replica's offset device was widened.
+threshold, before the replica's offset device was widened and before the benches carried
+the other columns' wiring.

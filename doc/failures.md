@@ -667,3 +667,54 @@ candidate's branch (amp-a, amp-b, amp-c); they are not committed.
    device (run sac). Fix: the deck sweeps the two amplifiers one at a time. The fault's copy
    then reads model_access 114.7 % at tt, so the fault is caught (run fm2_tt). The clean
    model's figures are unchanged at all five corners (run model_chk).
+58. **At ff the margin sat on the 150 mV ceiling in the macro, and cal_margin read it about
+   20 mV low.** Symptom: in a review's run of the whole macro at ff 1.32 V 70 C (MATS+,
+   column 0; design review, F22) the margin was 149.4-150.5 mV on the reads of FFFF, where
+   cal_margin gave 128.1 mV nominal and 121.4-133.2 over 20 samples. Cause: cal_margin and
+   drift loaded PRE and PREB with grounded 120 and 165 fF in place of the other fifteen
+   columns. In each drawn column PRE and PREB run side by side on Metal3, 3.58 fF apart.
+   When PREB rises at PRE's fall, it lifts PRE through about 57 fF of that wiring. The 1.76
+   um pull-down then held PRE over 10 % of VDD for 293 ps after its half-VDD fall, and by
+   then the charge of D had lifted RBL 28 mV over its dip. The benches now load PRE, PREB
+   and SAEN with the other columns' amplifiers and their extracted wiring
+   (benches/sa_loads.sp); so do trim, sa_loop and sa_startup, whose extra amplifiers had no
+   wiring. With the circuit unchanged, cal_margin gives 147.6 mV nominal at ff and
+   140.6-153.7 over 20 samples, 3 of them over 150 (run ld_ff). A run takes 75 s against 55.
+   Fix: PRE's pull-down widened from 1.76 to 2.2 um and prel's PMOS narrowed from 0.3 to
+   0.15 um. At ff PRE now falls from half VDD to 10 % in 127 ps, and PREB starts to rise
+   about 25 ps later (PREB's half-VDD rise moves from 210 to 235 ps after PRE's). Tried
+   first, at ff and ss, nominal:
+   - 2.64 um alone gave ff 113.3 and ss 49.8 mV (runs p264). Over 20 samples ss was
+     44.2-55.0 and ff 107.5-118.4. But RWL then trailed PRE by 157.0 ps at ss 70 C in
+     read_access (project row pre_to_rwl, at most 150). In the macro PRE's half-VDD fall comes
+     about 70 ps earlier than with 1.76 um (86.4 ps in the CI run of commit 8dabb02).
+   - 3.08 and 3.52 um gave ss 46.7 and 43.4 mV: a faster fall takes more charge off RBL.
+   - 2.2 um alone gave ff 119.2 and ss 53.0 mV and pre_to_rwl 133.2 ps (run p22). But PRE
+     reached 10 % only about 15 ps before PREB started to rise at ff.
+   - A tail pull-down, px and prel in series beside the 1.76 um device, delayed PRE's fall:
+     pre_to_rwl was 0.4 ps at ss in cal_margin, and ff read 138.9 mV.
+   - A pair of inverters between PN and PRE's NAND delayed PRE by about 140 ps at ss, behind
+     RWL (pre_to_rwl -54 ps in cal_margin, runs pnd).
+   With the fix (runs p22l): ss 52.9 mV nominal and 46.4-58.0 over 20 samples (mean less
+   three sigma about 43); ff 118.9 and 112.0-123.9 (mean plus three sigma about 129). At tt,
+   ss and ff at 1.08 and 1.32 V, 0 and 70 C, the margin is 52.9-118.9 mV. In the whole macro
+   at ff, a copy of mats.sp that also saves column 0's RBL gives 118.4-121.8 mV over its 21
+   reads of a 1, with PRE from half VDD to 10 % in 123-125 ps and 0 bits wrong (run
+   p22l_mats_ff, the lowest RBL from PRE's 10 % fall to LE's fall, less the column's static
+   trip point at ff, 395.4 mV). read_access: pre_to_rwl 125.0 ps at ss 0 C and 134.2 at ss
+   70 C; access 3.659 ns. drift's margin after its supply step at ss falls from 11.8 to 2.6
+   mV, with 0 bits wrong (run q_drift). The replica column now carries a drawn column's wiring on PRER,
+   PREBR and SAENR too. The codes did not move, and the margin moved by under 0.01 mV at the
+   five corners (run rw).
+59. **standby stopped on a collapsed timestep at ss, 19 ns after the wake-up read.** Symptom:
+   in the CI run on a clean clone of commit 0f6c155, standby at ss stopped at 20.1988 us
+   ('timestep too small', trouble with node pin_clk), so the wake row had no figure there.
+   Cause, from every node saved up to the stop (run h): with SAEN low after the read, the
+   sixteen amplifiers' X nodes rose together from 0 V through their weak pull-ups, at 25
+   mV/ns and gaining (0.36 V at the stop), while the step had grown to 7.8 ns under the
+   bench's xtrtol of 7. The same deck ran through with prel's PMOS at 0.3 um, with PRE's
+   pull-down at 1.76 um or without the replica's control-line wiring (runs i, j, k), so the
+   commit's changes only moved where the steps fell. Fix: standby keeps ngspice's xtrtol of
+   1, as cal_margin and drift do. It runs through at ss and ff: standby current 357.8 nA at
+   ff (357.797 at 7), wake 0 bits wrong at both, and a run takes about 900 s against about
+   500 (run h).
