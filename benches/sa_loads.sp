@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------------------
 * A bench that holds ctrl's phase generator and fewer than sixteen drawn columns places one
 * of these for each column left out, so that ctrl drives PRE, PREB and SAEN into sixteen
-* amplifiers and their wiring, as in the macro. The wiring is that of Magic's extraction of the drawn column (make column), summed
-* net to net: PRE and PREB run side by side through the column, 3.58 fF apart, and that
-* coupling holds PRE up when PREB rises at PRE's fall. Grounded lumps leave it out.
+* amplifiers and their wiring, as in the macro. The wiring is the drawn column's, summed net
+* to net from the extraction that signoff made of it in an ff run on commit 23e01de: PRE and
+* PREB run side by side through the column, 3.58 fF apart, so PREB's rise at PRE's fall
+* lifts PRE. Grounded lumps leave that out.
 .subckt sa_load PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS
 XSA   rbl sao PRE PREB SAEN TRIM0 TRIM1 TRIM2 VDD VSS sense_amp
 * ---- RBL: the column's C_RBL (55.6-57.8 fF over the corners, the model's cbl bench) less

@@ -199,7 +199,7 @@ less than its margin.
      - Macro margin at ff 149.4-150.5 mV against 150: PREB's rise lifts PRE through 3.58 fF a column; cal_margin's grounded lumps hid it
      - high
      - benches load PRE, PREB and SAEN with the other columns' amplifiers and wiring; PRE's pull-down 2.2 um, prel's PMOS 0.15 um
-     - ``cal_margin`` ff: 118.9 mV nominal, 112.0-123.9 over 20 samples; 46.4-123.9 mV over 100 (CI run, commit 0f6c155)
+     - ``cal_margin`` ff: 118.9 mV nominal, 112.0-123.9 over 20 samples; 46.4-123.9 mV over 100 (CI runs of commits 0f6c155 and 099c658)
 
 3. Review of the second amplifier
 ---------------------------------

@@ -34,34 +34,34 @@ is measured at the specification's corners, and the misses are listed in signoff
 
 ## Results
 
-Every figure below is from the CI run (.ci/run) on a clean clone of commit 8dabb02 on
+Every figure below is from the CI run (.ci/run) on a clean clone of commit 099c658 on
 2026-12-26, on the drawn column's extraction in every bench that holds it; doc/records holds
-the model's records of make model and make model-access on commit 421030f, whose model is
-that of 8dabb02 but for the dc sweep of doc/failures.md, 57 (figures unchanged).
+the model's records of make model and make model-access, run on a tree whose circuit and
+decks are those of 099c658.
 signoff/column.toml gave SIGNOFF PASS and signoff/victrip.toml SIGNOFF OPEN, every miss listed
-in signoff/pending; 132 passed, 0 failed. The run took 54.7 minutes on 8 cores and 353.2
-core-minutes of user time, with a `make typ` beside it for its first 28 minutes: over the 200
-that CI is budgeted (doc/ci_time.md, signoff/pending). doc/datasheet.md and its plots are
-generated from this run (`make datasheet`).
+in signoff/pending; 132 passed, 0 failed. The run took 55.0 minutes on 8 cores and 348.8
+core-minutes of user time: over the 200 that CI is budgeted (doc/ci_time.md,
+signoff/pending). doc/datasheet.md and its plots are generated from this run (`make
+datasheet`).
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| Read access into 10 fF | <= 5 ns | 3.66 ns (ss 0 C 3.20) | ss 70 C | met |
+| Read access into 10 fF | <= 5 ns | 3.66 ns (ss 0 C 3.19) | ss 70 C | met |
 | MATS+ bits wrong after calibration (512) | 0 | 0 at all five corners; address hop 0; reads after an idle cycle 0 | all | met |
-| Calibrated margin | 30-150 mV | tt 88.6, ss 57.9, ff 128.1, sf 70.1, fs 99.5 mV (nominal), against the static trip point | ss, ff | met |
-| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 52.9-133.2 mV over 100 samples (ss 52.9-62.9, ff 121.4-133.2) | ss, ff | met |
-| Read energy per word | <= 2 pJ | 2.53 pJ (sense amplifiers 1.41, ctrl 0.99, decoder 0.07, CLK driver 0.05) | tt | missed after three attempts on the second amplifier, pending |
-| Standby current, macro supply | <= 500 nA | 357.7 nA (array 117, sense amplifiers 76, decoder and drivers 56, ctrl 108) | ff | met |
+| Calibrated margin | 30-150 mV | tt 83.2, ss 52.9, ff 118.9, sf 63.9, fs 96.0 mV (nominal), against the static trip point | ss, ff | met |
+| Calibrated margin, 20 mismatch samples a corner | 30-150 mV | 46.4-123.9 mV over 100 samples (ss 46.4-58.0, ff 112.0-123.9) | ss, ff | met |
+| Read energy per word | <= 2 pJ | 2.51 pJ (sense amplifiers 1.41, ctrl 0.98, decoder 0.07, CLK driver 0.05) | tt | missed after three attempts on the second amplifier, pending |
+| Standby current, macro supply | <= 500 nA | 357.8 nA (array 117, sense amplifiers 76, decoder and drivers 56, ctrl 108) | ff | met |
 | Calibration done | <= 24 cycles | 8 cycles (code 2) at tt, ff and fs, 10 cycles (code 3) at ss and sf, CAL_FAIL 0, in every run that calibrates | ss, sf | met |
-| Trim span | >= 280 mV | 283.7 mV | tt | met |
+| Trim span | >= 280 mV | 286.3 mV | tt | met |
 | Precharge loop phase margin | >= 45 deg | 89.2-90.9 deg | - | met |
-| Precharge start-up residual | 0-5 mV | tt 0.44, ss 1.21, ff 0.18, sf 0.94, fs 1.03 mV | ss | met |
+| Precharge start-up residual | 0-5 mV | tt 0.38, ss 0.74, ff 0.16, sf 0.69, fs 0.88 mV | fs | met |
 | Calibration-logic bench / reset test | 0 / 0 | 0 failures / 0 unknown outputs (Icarus) | - | met |
-| Model access against the transistors | <= 15 % | 0-1.61 % over the five corners | tt | met |
+| Model access against the transistors | <= 15 % | 0-0.26 % over the five corners | ff | met |
 | Flow: routing and antenna violations | 0 | 0 | - | met |
 | Flow: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.128 ns | fast | met |
-| Read energy (stretch) | <= 1 pJ | 2.53 pJ | tt | stretch, missed |
-| Read-error probability (stretch, model) | <= 1e-6 | 5.9e-149 | sf | stretch, met |
+| Read energy (stretch) | <= 1 pJ | 2.51 pJ | tt | stretch, missed |
+| Read-error probability (stretch, model) | <= 1e-6 | 9.1e-149 | sf | stretch, met |
 
 The trip point is the static switching threshold of the column's inverter: the RBL level at
 which X equals RBL, with RBL swept slowly in the read state. cal_margin, drift and trim sweep
@@ -73,22 +73,26 @@ The calibrated code, at every corner and mismatch sample (cal_margin, 21 runs a 
 2 in 8 cycles at tt, ff and fs and code 3 in 10 cycles at ss and sf, in all 21 runs of each
 corner, and the same codes in mats, read_access, read_energy, standby and drift. The replica's
 offset device (2.8 um) places its first pass between codes 1 and 2 at ss and sf and between 0
-and 1 at tt, ff and fs (design review, F9 and F21). Each corner's 20 samples give
-a mean less three sigma of at least 49.2 mV (ss) and a mean plus three sigma of at most 137.5
-mV (ff). At tt, ss and ff, at 1.08 and 1.32 V and at 0 and 70 C, the margin is 57.9-128.1 mV
-(doc/crossings.md, section 4; outside CI).
+and 1 at tt, ff and fs (design review, F9 and F21). cal_margin loads PRE, PREB and SAEN with
+the other fifteen columns' amplifiers and their extracted wiring, and ctrl takes PRE under
+10 % of VDD before PREB's rise can lift it (design review, F22). Each corner's 20 samples
+give a mean less three sigma of at least 43.2 mV (ss) and a mean plus three sigma of at most
+128.7 mV (ff). At tt, ss and ff, at 1.08 and 1.32 V and at 0 and 70 C, the margin is
+52.9-118.9 mV (doc/crossings.md, section 4; outside CI). In the whole macro at ff, column
+0's reads of a 1 in MATS+ give 118.4-121.8 mV (doc/failures.md, 58; outside CI).
 
-Project rows: hop and after_idle 0 bits at all five corners, pre_to_rwl 86.4 ps at ss 70 C
-(79.3 at 0 C; at most 150), latch_to_pre 244.6 ps at ff (at least 50), q_false 0.61-1.12 mV
-(at most 120), trim_m0 -76.6 (ff) to -174.0 mV (ss), trim_step_min 14.5 mV and trim_step_max
-110.5 mV at tt (25-60 mV: missed, pending), replica_pre_quiet 0.21-0.40 mV (the replica's PRE
-in the low phase of an evaluation cycle, at most 50), drift 0 bits at all five corners (margin
-after the supply step 11.8 mV at ss to 113.4 at ff), cal_saturate 20 cycles, and the logic
-bench on the flow's final netlist 0 failures and 0 unknown outputs. All five planted faults
-are caught: the amplifier's inverter pull-up drawn at L = 7 um (the model's access), the
-replica's precharge NAND fed from the low-phase latch of PRE_R (replica_pre_quiet), the
-replica's RBL wire load dropped (the margin: code 3 and 176.1 mV at ff), CAL_FAIL dropped in the logic, and
-an RBL contact dropped in the drawn column (LVS).
+Project rows: hop and after_idle 0 bits at all five corners, wake 0 bits at ss and ff (the
+reads after 20 us of standby), pre_to_rwl 134.2 ps at ss 70 C (125.0 at 0 C; at most 150),
+latch_to_pre 246.8 ps at ff (at least 50), q_false 0.61-1.12 mV (at most 120), trim_m0 -78.9
+(ff) to -182.1 mV (ss), trim_step_min 14.4 mV and trim_step_max 113.1 mV at tt (25-60 mV:
+missed, pending), replica_pre_quiet 0.18-0.34 mV (the replica's PRE in the low phase of an
+evaluation cycle, at most 50), drift 0 bits at all five corners (margin after the supply step
+2.7 mV at ss to 105.2 at ff), cal_saturate 20 cycles, and the logic bench on the flow's final
+netlist 0 failures and 0 unknown outputs. All five planted faults are caught: the amplifier's
+inverter pull-up drawn at L = 7 um (the model's access), the replica's precharge NAND fed from
+the low-phase latch of PRE_R (replica_pre_quiet), the replica's RBL wire load dropped (the
+margin: code 3 and 164.7 mV at ff), CAL_FAIL dropped in the logic, and an RBL contact dropped
+in the drawn column (LVS).
 signoff/column.toml gives SIGNOFF PASS on the redrawn amplifier; its stretch row, the resolve
 time, is 1.11 ns at ss against 0.7. Two drawn columns side by side give 0.088 fF between their
 RBLs (`make rbl_coupling`).
@@ -104,9 +108,9 @@ Both work from a clean clone: each target first builds what it simulates (the le
 netlists, the stimulus and the drawn column). `make typ` simulates the whole macro as
 transistors over 107 clock cycles, with nothing shown until the run ends; it then prints the
 calibration's outcome and every word read beside the word expected. On a fresh clone of
-commit fed4567, with a CI run beside it on the machine, it took 31.2 minutes (28.1 of user
-time), calibrated to code 2 in 8 cycles and read 0 of 656 bits wrong. `make test` took 54.7
-minutes on 8 cores and 353.2 core-minutes of user time (the CI run of commit 8dabb02).
+commit 0f6c155, with a CI run beside it on the machine, it took 24.3 minutes (20.9 of user
+time), calibrated to code 2 in 8 cycles and read 0 of 656 bits wrong. `make test` took 55.0
+minutes on 8 cores and 348.8 core-minutes of user time (the CI run of commit 099c658).
 The measurement scripts need numpy; `make model`, `make model-access` and `make datasheet`
 also need scipy and matplotlib. `.ci/run` installs them into build/venv: put build/venv/bin
 first on PATH to use them from make.

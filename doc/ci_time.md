@@ -316,3 +316,21 @@ gains). It also keeps ngspice's xtrtol of 1, with which a run takes 46 % longer 
 replica's wider offset device stopped the tt 1.08 V 70 C crossing on a collapsed timestep
 (doc/failures.md, 56). drift takes both changes too. No lever to bring the whole run back
 under 200 core-minutes was measured; the overrun stands in signoff/pending (ci_time).
+
+## The other columns' loads
+
+The CI run (.ci/run) on a clean clone of commit 099c658 was green (132 passed, 0 failed) and
+took 55.0 minutes on 8 cores and 348.8 core-minutes of user time, as the run printed, alone
+on the machine. The time from each run's start to the last write of its log, summed by bench
+(one thread a run, the machine full): cal_margin 8640 s over 105 runs, mats 6674 over 5,
+standby 1592 over 2, read_access 942 over 2, drift 879 over 5, trim 413 over 5.
+
+Two changes add to it. cal_margin and drift now hold the other fifteen columns' amplifiers
+and their wiring on PRE, PREB and SAEN (benches/sa_loads.sp; doc/failures.md, 58): a
+cal_margin run at ff took 75 s against 55 with the grounded lumps, alone on the machine (runs
+ld_ff and the one before it). standby keeps ngspice's xtrtol of 1 (doc/failures.md, 59): a
+run took about 900 s against about 500 (run h, ss and ff side by side). The CI run of commit
+0f6c155, with standby still at 7, took 330.9 core-minutes with a `make typ` beside it, but its
+standby run at ss stopped at 20.2 us, so it is no full measure. No lever to bring the whole
+run back under 200 core-minutes was measured; the overrun stands in signoff/pending
+(ci_time).
