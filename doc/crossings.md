@@ -76,7 +76,9 @@ benches/trip_servo.sp). Every run reads its stored 1 and lands with CAL_FAIL low
 | ff | 1.32 | 0 | 2 | 8 | 527.5 | 418.9 | 108.6 |
 | ff | 1.32 | 70 | 2 | 8 | 514.4 | 395.4 | 118.9 |
 
-The margin lies within 52.9-118.9 mV against the row's 30-150 mV. The figures of section 3
+The margin lies within 52.9-118.9 mV against the row's 30-150 mV. At ff 1.32 V 70 C the
+whole macro agrees: column 0's 21 reads of a 1 in MATS+ give 118.4-121.8 mV against 118.9 mV
+in the table (doc/failures.md, 58; outside CI). The figures of section 3
 are from the older run named in section 1, before the trip point was taken as the static
 threshold, before the replica's offset device was widened and before the benches carried
 the other columns' wiring.

@@ -391,7 +391,11 @@ RBL from a source whose rate falls to zero where X equals RBL (benches/trip_serv
 where SAO falls on a 1.1 mV/ns ramp instead, it would come 17 mV lower at ss. The margin is
 given below at each corner, nominal and over the mismatch samples of the replica-plus-column
 bench (cal_margin), and after the supply step of section 6.5 (drift), all on the extracted
-column in run S1.
+column in run S1. cal_margin and drift load PRE, PREB and SAEN with the other fifteen
+columns' amplifiers and their extracted wiring, 3.58 fF between PRE and PREB a column, as
+the macro does (design review, F22). In the whole macro at ff 1.32 V 70 C, column 0's 21
+reads of a 1 in MATS+ give 118.4-121.8 mV, against ff's 118.9 mV nominal here (a copy of
+mats.sp that also saves column 0's RBL, on the circuit of commit 730e38e; outside CI).
 
 | Conditions | Nominal (mV) | Code, nominal | Codes, all runs | Samples | Lowest (mV) | Highest (mV) | Mean (mV) | Sigma (mV) | After the supply step (mV) | Bits wrong after the step |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -788,7 +792,7 @@ The model's read energy at tt, 2.11 pJ, lies under the read_energy bench's figur
 Its equation counts the amplifiers' current during PRE and the bit lines' recharge, but not
 the amplifiers' current after the edge while X charges until SAO falls.
 
-The read itself keeps a wide margin against error: P_error is at most 5.9e-149 (sf), since a
+The read itself keeps a wide margin against error: P_error is at most 9.1e-149 (sf), since a
 held 1 fails only under 0 mV.
 
 ## 9. Rows missed and not measured
