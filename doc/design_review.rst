@@ -265,4 +265,4 @@ The figures under "Shown by" are from the runs named there.
      - The sink gates add about 42 fF each to PRE and PREB
      - medium
      - counted: cal_margin, drift, trim, sa_loop and sa_startup load PRE, PREB and SAEN with the other columns' amplifiers and their extracted wiring (F22); the macro carries its own
-     - ``read_energy`` at tt: 2.52 pJ, ctrl 0.99 pJ (the CI run on a clean clone of commit 6a78db5); pending (read_energy)
+     - ``read_energy`` at tt: 2.51 pJ, ctrl 0.98 pJ (the CI run on a clean clone of commit 099c658); pending (read_energy)

@@ -392,8 +392,8 @@ where SAO falls on a 1.1 mV/ns ramp instead, it would come 17 mV lower at ss. Th
 given below at each corner, nominal and over the mismatch samples of the replica-plus-column
 bench (cal_margin), and after the supply step of section 6.5 (drift), all on the extracted
 column in run S1. cal_margin and drift load PRE, PREB and SAEN with the other fifteen
-columns' amplifiers and their extracted wiring, 3.58 fF between PRE and PREB a column, as
-the macro does (design review, F22). In the whole macro at ff 1.32 V 70 C, column 0's 21
+columns' amplifiers and their extracted wiring, as the macro does, PREB's coupling to PRE
+included (section 6.6; design review, F22). In the whole macro at ff 1.32 V 70 C, column 0's 21
 reads of a 1 in MATS+ give 118.4-121.8 mV, against ff's 118.9 mV nominal here (a copy of
 mats.sp that also saves column 0's RBL, on the circuit of commit 730e38e; outside CI).
 
